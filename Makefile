@@ -1,0 +1,37 @@
+# tauheat build and checks
+PYTHON ?= python3
+RTL := rtl/tauheat_ctrl.sv rtl/tauheat_count.sv
+COSIM := benches/cosim/tauheat_logic.sv
+CONFIG := signoff/tauheat.toml
+
+.PHONY: all rtl tables main test signoff pending blocks clean
+
+all: rtl
+
+# logic for ngspice's d_cosim
+rtl: build/rtl/tauheat_logic.vvp
+
+build/rtl/tauheat_logic.vvp: $(COSIM) $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $(COSIM) $(RTL)
+
+# sizing tables at tt
+tables:
+	$(PYTHON) scripts/gmid_tables.py --out tables
+	$(PYTHON) scripts/delay_tables.py --out tables
+
+# the whole circuit at the typical corner
+main: rtl
+	signoff sim $(CONFIG) whole --corner tt
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+pending:
+	cat signoff/pending
+
+clean:
+	rm -rf build
