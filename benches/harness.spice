@@ -62,6 +62,7 @@ Ctest_sdo test_sdo 0 5f
 Ctest_valid test_valid 0 5f
 
 * the macro
+.include $ROOT/spice/tauheat_core.spice
 Xcore clk rst_n l_en0 l_en1 l_en2 l_en3 l_en4 l_en5 l_en6 l_en7 l_invert l_blank l_phase
 + trim0 trim1 trim2 trim3 trim4 heat heat_on vdd vhv 0 pgnd tauheat_core
 
