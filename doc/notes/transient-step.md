@@ -1,0 +1,10 @@
+# Whole-circuit transients ran at a fixed 20 ps step
+
+The first whole-core run (6.1 µs at tt, fixed codes, no trim search) took 18 minutes of CPU and
+stored 305,841 time points, one every 20 ps. ngspice takes the print step of `tran` as the largest
+internal step when no maximum step is given, so `tran 20p` forced 20 ps steps through the whole
+500 ns period, although the circuit is quiet for most of it.
+
+Fix: the benches give a print step of 1 ns and let the integrator shorten its step at the edges.
+The measures interpolate crossing times, so they keep their resolution. The CPU time of the same
+run with the new step is recorded in the README once it has been measured.
