@@ -9,7 +9,7 @@
 .control
 set num_threads=1
 save v(heat)
-tran 20p 2.5u
+tran 1n 2.5u
 * edge 5 is the first unblanked one; the pulse runs from the crossing near 8 ns to edge 6
 meas tran von_v avg v(heat) from=2.15u to=2.45u
 .endc

@@ -7,7 +7,7 @@
 
 .control
 save v(heat) v(vhv) v(xcore.xpulse.lead)
-tran 20p 3.1u
+tran 1n 3.1u
 let first_period = 5
 let last_period = 6
 .endc

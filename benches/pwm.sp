@@ -10,7 +10,7 @@
 
 .control
 save v(heat) v(vhv) v(xcore.xpulse.lead)
-tran 20p 10.1u
+tran 1n 10.1u
 let first_period = 5
 let last_period = 20
 .endc

@@ -22,7 +22,7 @@ while phase_index lt 2
   end
   reset
   save v(heat) v(vhv) v(test_sdo) v(test_valid)
-  tran 20p 8.1u
+  tran 1n 8.1u
   let heat_half = mean(v(vhv)) / 2
   let code_index = 0
   while code_index lt 4

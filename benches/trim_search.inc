@@ -16,7 +16,7 @@ alterparam search=1
 * mid trim
 alterparam trim=16
 reset
-tran 20p 1.97u
+tran 1n 1.97u
 meas tran release_a when v(xcore.settle)=0.9 fall=1 from=$&edge4
 meas tran lead_a when v(xcore.xpulse.lead)=0.9 rise=1 from=$&edge4
 meas tran cross_a when v(xcore.done)=0.9 rise=1 from=$&edge4
@@ -30,7 +30,7 @@ let trim_b = trim_b * (trim_b gt 0)
 let trim_b = trim_b - (trim_b - 31) * (trim_b gt 31)
 alterparam trim=$&trim_b
 reset
-tran 20p 1.97u
+tran 1n 1.97u
 meas tran lead_b when v(xcore.xpulse.lead)=0.9 rise=1 from=$&edge4
 meas tran cross_b when v(xcore.done)=0.9 rise=1 from=$&edge4
 let width_b = cross_b - lead_b
@@ -40,7 +40,7 @@ let trim_c = trim_b + 1 - 2 * (width_b lt half)
 let trim_c = trim_c + 2 * (trim_c lt 0) - 2 * (trim_c gt 31)
 alterparam trim=$&trim_c
 reset
-tran 20p 1.97u
+tran 1n 1.97u
 meas tran lead_c when v(xcore.xpulse.lead)=0.9 rise=1 from=$&edge4
 meas tran cross_c when v(xcore.done)=0.9 rise=1 from=$&edge4
 let width_c = cross_c - lead_c

@@ -21,7 +21,7 @@
 
 .control
 save v(heat) v(vhv) v(xcore.xpulse.lead)
-tran 20p 13.6u
+tran 1n 13.6u
 let first_period = 13
 let last_period = 27
 .endc
