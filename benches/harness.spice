@@ -2,10 +2,10 @@
 
 * bench timing and defaults; a bench overrides them after this include
 .param period=500n first_edge=50n
-.param t_release=10n gap=0 gap_edge=30 t_logic=1.5n
+.param t_release=2 t_reassert=1 gap=0 gap_edge=30 t_logic=1.5n
 .param trim=16 code_all=0 search=0
 .param search_code=255
-.param tclk_period=1 tclk_phase=0 test_mode=0 arm_at=0 arm_width=1u arm_every=1
+.param tclk_period=1 tclk_shift=0 tclk_shift_at=1 test_mode=0 arm_at=0 arm_width=1u arm_every=1
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -16,18 +16,21 @@ Vpgnd pgnd 0 0
 Vclk clk_a 0 pulse(0 {vdd} {first_edge - 0.5n} 1n 1n {period / 2 - 1n} {period})
 Vgap clk_src clk_a pwl(0 0
 + {first_edge + (gap_edge - 1) * period - 3n} 0
-+ {first_edge + (gap_edge - 1) * period - 2n} {-vdd * gap * (1 - search)}
-+ {first_edge + (gap_edge - 0.5) * period + 2n} {-vdd * gap * (1 - search)}
++ {first_edge + (gap_edge - 1) * period - 2n} {-vdd * gap}
++ {first_edge + (gap_edge - 0.5) * period + 2n} {-vdd * gap}
 + {first_edge + (gap_edge - 0.5) * period + 3n} 0)
 Rclk clk_src clk 50
 
-* reset, released at t_release (10 ns during a trim search)
-Vrst rst_src 0 pwl(0 0 {search * 10n + (1 - search) * t_release} 0
-+ {search * 10n + (1 - search) * t_release + 1n} {vdd})
+* reset, released at 10 ns; a bench may assert it again at t_reassert and release it at t_release
+Vrst rst_src 0 pwl(0 0 10n 0 11n {vdd} {t_reassert} {vdd} {t_reassert + 1n} 0
++ {t_release} 0 {t_release + 1n} {vdd})
 Rrst rst_src rst_n 50
 
 * test mode: tester clock and arming, idle unless test_mode=1
-Vtclk tclk_src 0 pulse(0 {vdd} {tclk_phase} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period})
+* The tester clock moves by tclk_shift at tclk_shift_at, so one run sees two phases.
+Vtclk_early tclk_early 0 pulse(0 {vdd} 0 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period})
+Vtclk_late tclk_late 0 pulse(0 {vdd} {tclk_shift} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period})
+Btclk tclk_src 0 v = time < tclk_shift_at ? v(tclk_early) : v(tclk_late)
 Rtclk tclk_src tclk 50
 Ctclk tclk 0 5f
 Vtest_en test_en_src 0 pulse(0 {vdd * test_mode} {arm_at} 1n 1n {arm_width} {arm_every})
@@ -36,6 +39,10 @@ Ctest_en test_en 0 5f
 
 * code pins, one code a period
 .include $ROOT/benches/code_sources.spice
+
+* edges 5 to 7 belong to the trim search
+.param code5={search_code} code6={search_code} code7={search_code}
+.csparam vdd_level={vdd}
 
 * trim pins, static
 Vtrim0 trim0 0 {vdd * codebit(trim, 0)}

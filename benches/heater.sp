@@ -4,7 +4,7 @@
 * runs at mid trim with no trim search.
 
 .include $ROOT/benches/harness.spice
-.param code_all=511
+.param code_all=511 search_code=511
 
 .control
 set num_threads=1

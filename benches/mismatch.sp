@@ -3,13 +3,16 @@
 .include $ROOT/benches/harness.spice
 .param code_all=128
 
+.control
+save v(heat) v(vhv) v(xcore.xpulse.onset)
+let tstop = 4.6e-6
+.endc
+
 .include $ROOT/benches/trim_search.inc
 
 .control
-save v(heat) v(vhv) v(xcore.xpulse.lead)
-tran 1n 3.1u
-let first_period = 5
-let last_period = 6
+let first_period = 8
+let last_period = 9
 .endc
 
 .include $ROOT/benches/duty_per_period.inc

@@ -3,20 +3,23 @@
 .include $ROOT/benches/harness.spice
 .param code_all=256
 
+.control
+save v(heat) v(vhv) v(vdd) i(vdd) i(vhv) i(vheater) v(xcore.xpulse.onset)
+let tstop = 4.6e-6
+.endc
+
 .include $ROOT/benches/trim_search.inc
 
 .control
-save v(heat) v(vhv) v(vdd) i(vdd) i(vhv) i(vheater) v(xcore.xpulse.lead)
-tran 1n 3.1u
-let first_period = 5
-let last_period = 6
+let first_period = 8
+let last_period = 9
 .endc
 
 .include $ROOT/benches/duty_per_period.inc
 
 .control
-* two whole periods from the first unblanked lead tap, one on each reference capacitor
-let window_start = edge_first + lead_offset
+* two whole periods from the first unblanked onset tap, one on each reference capacitor
+let window_start = edge_first + onset_offset
 let window_stop = window_start + 2 * 500e-9
 let supply_power = -v(vdd) * i(vdd) - v(vhv) * i(vhv)
 let heater_power = i(vheater) * i(vheater) * 750

@@ -2,17 +2,20 @@
 
 .include $ROOT/benches/harness.spice
 
-* one code a period from edge 5, the first unblanked period
-.param code5=0 code6=1 code7=2 code8=3 code9=4 code10=64 code11=192 code12=255 code13=256
-+ code14=320 code15=448 code16=507 code17=508 code18=509 code19=510 code20=511
+* one code a period from edge 8, after the trim search
+.param code8=0 code9=1 code10=2 code11=3 code12=4 code13=64 code14=192 code15=255 code16=256
++ code17=320 code18=448 code19=507 code20=508 code21=509 code22=510 code23=511
+
+.control
+save v(heat) v(vhv) v(xcore.xpulse.onset)
+let tstop = 11.6e-6
+.endc
 
 .include $ROOT/benches/trim_search.inc
 
 .control
-save v(heat) v(vhv) v(xcore.xpulse.lead)
-tran 1n 10.1u
-let first_period = 5
-let last_period = 20
+let first_period = 8
+let last_period = 23
 .endc
 
 .include $ROOT/benches/duty_per_period.inc

@@ -1,59 +1,75 @@
-* trim search: three short transients that set trim for the bench that includes this file
+* trim search and main transient of the bench that includes this file
 *
-* Each transient holds search_code (255) from reset and measures the lead-to-crossing time W in the
-* fourth period, the first with a full integration behind its threshold. The step from code 255 to
-* 256 is T - 2 W, so the search aims at W = T/2. The first run is at mid trim, the second at the code
-* that the 1/I law gives, the third at its neighbour on the far side of the target.
+* Edges 5, 6 and 7 take search_code (255), and the first two periods are blank. The transient stops
+* 100 ns ahead of edges 6, 7 and 8, measures the onset-to-crossing time W of the period just run and
+* sets the trim pins for the next one. The step from code 255 to 256 is T - 2 W, so the search aims
+* at W = T/2: period 5 runs at mid trim, period 6 at the code that the 1/I law gives and period 7 at
+* its neighbour on the far side of the target, and the better of the last two is kept from edge 8 on.
+* The search runs inside the one transient because the co-simulated logic cannot be reset.
+* The bench sets tstop and its own saves before this file.
 
 .control
 set num_threads=1
 let half = 250e-9
-let edge4 = 50e-9 + 3 * 500e-9
 let gain16 = 0.8 + 0.4 * 16 / 31
-save v(xcore.settle) v(xcore.xpulse.lead) v(xcore.done)
-alterparam search=1
+let edge5 = 50e-9 + 4 * 500e-9
+save v(xcore.settle) v(xcore.xpulse.onset) v(xcore.done)
+stop when time = 2.45e-6
+stop when time = 2.95e-6
+stop when time = 3.45e-6
+tran 1n $&tstop
 
-* mid trim
-alterparam trim=16
-reset
-tran 1n 1.97u
-meas tran release_a when v(xcore.settle)=0.9 fall=1 from=$&edge4
-meas tran lead_a when v(xcore.xpulse.lead)=0.9 rise=1 from=$&edge4
-meas tran cross_a when v(xcore.done)=0.9 rise=1 from=$&edge4
-let delay_a = cross_a - release_a
-let width_a = cross_a - lead_a
+* periods 5, 6 and 7
+define trimbit(code, b) floor(code / 2^b) - 2 * floor(code / 2^(b + 1))
+let stage = 0
+while stage lt 3
+  let window_start = edge5 + stage * 500e-9
+  let window_stop = window_start + 500e-9
+  let release = -1
+  let onset = -1
+  let cross = -1
+  meas tran release when v(xcore.settle)=0.9 fall=1 from=$&window_start to=$&window_stop
+  meas tran onset when v(xcore.xpulse.onset)=0.9 rise=1 from=$&window_start to=$&window_stop
+  meas tran cross when v(xcore.done)=0.9 rise=1 from=$&window_start to=$&window_stop
+  if (release lt 0) or (onset lt 0) or (cross lt 0)
+    echo "trim search: no crossing in period 5 + $&stage"
+  end
+  let width = cross - onset
 
-* code from the 1/I law
-let gain = gain16 * delay_a / (half + lead_a - release_a)
-let trim_b = floor((gain - 0.8) * 31 / 0.4 + 0.5)
-let trim_b = trim_b * (trim_b gt 0)
-let trim_b = trim_b - (trim_b - 31) * (trim_b gt 31)
-alterparam trim=$&trim_b
-reset
-tran 1n 1.97u
-meas tran lead_b when v(xcore.xpulse.lead)=0.9 rise=1 from=$&edge4
-meas tran cross_b when v(xcore.done)=0.9 rise=1 from=$&edge4
-let width_b = cross_b - lead_b
+  * mid trim, then the code from the 1/I law
+  if stage eq 0
+    let gain = gain16 * (cross - release) / (half + onset - release)
+    let trim_b = floor((gain - 0.8) * 31 / 0.4 + 0.5)
+    let trim_b = trim_b * (trim_b gt 0)
+    let trim_b = trim_b - (trim_b - 31) * (trim_b gt 31)
+    let trim_next = trim_b
+  end
 
-* neighbour on the far side of the target: a late crossing wants more current
-let trim_c = trim_b + 1 - 2 * (width_b lt half)
-let trim_c = trim_c + 2 * (trim_c lt 0) - 2 * (trim_c gt 31)
-alterparam trim=$&trim_c
-reset
-tran 1n 1.97u
-meas tran lead_c when v(xcore.xpulse.lead)=0.9 rise=1 from=$&edge4
-meas tran cross_c when v(xcore.done)=0.9 rise=1 from=$&edge4
-let width_c = cross_c - lead_c
+  * then its neighbour on the far side: a late crossing wants more current
+  if stage eq 1
+    let width_b = width
+    let trim_c = trim_b + 1 - 2 * (width_b lt half)
+    let trim_c = trim_c + 2 * (trim_c lt 0) - 2 * (trim_c gt 31)
+    let trim_next = trim_c
+  end
 
-* keep the better of the two
-let trim_code = trim_b
-if abs(width_c - half) lt abs(width_b - half)
-  let trim_code = trim_c
+  * then the better of the two
+  if stage eq 2
+    let trim_next = trim_b
+    if abs(width - half) lt abs(width_b - half)
+      let trim_next = trim_c
+    end
+    let trim_code = trim_next
+    echo "trim_code = $&trim_code"
+  end
+
+  let bit = 0
+  while bit lt 5
+    let level = vdd_level * trimbit(trim_next, bit)
+    alter vtrim$&bit dc = $&level
+    let bit = bit + 1
+  end
+  resume
+  let stage = stage + 1
 end
-let search_step_pct = 100 * abs(2 * half - 2 * width_b) / (2 * half)
-echo "trim_code = $&trim_code"
-alterparam trim=$&trim_code
-alterparam search=0
-destroy all
-delete all
 .endc

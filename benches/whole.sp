@@ -2,28 +2,33 @@
 
 .include $ROOT/benches/harness.spice
 
-* reset held for the first 10 periods; edges 11 and 12 release the reset synchroniser, edge 13 is
-* the first working edge and the heater stays blank until edge 15
-.param t_release={first_edge + 9.5 * period}
-.param code13=100 code14=300
-+ code15=100 code16=300 code17=100 code18=300 code19=255 code20=256 code21=255 code22=256
-+ code23=200 code24=200 code25=200 code26=200 code27=448
+* After the trim search the reset is asserted 100 ns ahead of edge 8 and held for 10 periods.
+* Edges 18 and 19 release the reset synchroniser, edge 20 is the first working edge and the heater
+* stays blank until edge 22.
+.param t_reassert={first_edge + 7 * period - 100n} t_release={first_edge + 17 * period - 100n}
+.param code8=0 code9=0 code10=0 code11=0 code12=0 code13=0 code14=0 code15=0 code16=0 code17=0
++ code18=0 code19=0 code20=100 code21=300
++ code22=100 code23=300 code24=100 code25=300 code26=255 code27=256 code28=255 code29=256
++ code30=200 code31=200 code32=200 code33=200 code34=448
 
-* edge 24 is missing; window 24 has no lead tap and window 25 sees a threshold integrated over
+* edge 31 is missing; window 31 has no onset tap and window 32 sees a threshold integrated over
 * two periods, so both are left out of the error and the periods after them must be right again
-.param gap=1 gap_edge=24
+.param gap=1 gap_edge=31
 
-.csparam code13={code13} code14={code14} code15={code15} code16={code16} code17={code17}
-.csparam code18={code18} code19={code19} code20={code20} code21={code21} code22={code22}
-.csparam code23={code23} code24={code24} code25={code25} code26={code26} code27={code27}
+.csparam code20={code20} code21={code21} code22={code22} code23={code23} code24={code24}
+.csparam code25={code25} code26={code26} code27={code27} code28={code28} code29={code29}
+.csparam code30={code30} code31={code31} code32={code32} code33={code33} code34={code34}
+
+.control
+save v(heat) v(vhv) v(xcore.xpulse.onset)
+let tstop = 17.1e-6
+.endc
 
 .include $ROOT/benches/trim_search.inc
 
 .control
-save v(heat) v(vhv) v(xcore.xpulse.lead)
-tran 1n 13.6u
-let first_period = 13
-let last_period = 27
+let first_period = 20
+let last_period = 34
 .endc
 
 .include $ROOT/benches/duty_per_period.inc
@@ -37,14 +42,14 @@ while edge le last_period
   let measured = duty_pct[index]
   let code = code$&edge
   let expected = 100 * code / 512
-  if edge lt 15
+  if edge lt 22
     let expected = 0
     if measured gt blank_duty_pct
       let blank_duty_pct = measured
     end
   end
   let error = abs(measured - expected)
-  if (edge ne 24) and (edge ne 25)
+  if (edge ne 31) and (edge ne 32)
     if error gt duty_error_pct
       let duty_error_pct = error
     end

@@ -1,7 +1,7 @@
 // Period control of tauheat.
 // The duty code is registered at each rising clock edge and drives the ramp that this edge
 // releases. Codes 256 to 511 invert the low eight bits, so the pulse runs from the crossing to
-// the next lead tap instead. phase toggles every period to swap the two reference capacitors,
+// the next onset tap instead. phase toggles every period to swap the two reference capacitors,
 // and blank keeps the heater off from reset until two full periods have passed, because the
 // first threshold is valid only after one whole integration.
 

@@ -3,7 +3,7 @@
 
 import argparse
 
-PERIODS = 32
+PERIODS = 36
 BITS = 9
 
 

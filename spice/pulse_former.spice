@@ -7,7 +7,7 @@ Xck clk vss vss vdd vdd tap0 sky130_fd_sc_hd__clkbuf_2
 * delay line
 * dlygate4sd3 is about 0.42 ns each at tt. Settle must rise well after the logic has moved phase
 * (1.5 ns in the benches), so it starts eight cells down, near 3.5 ns. Seven more cells give the
-* 3 ns discharge, and ten more put the lead tap 4 ns after the ramp release, below D(0).
+* 3 ns discharge, and ten more put the onset tap 4 ns after the ramp release, below D(0).
 Xd1 tap0 vss vss vdd vdd tap1 sky130_fd_sc_hd__dlygate4sd3_1
 Xd2 tap1 vss vss vdd vdd tap2 sky130_fd_sc_hd__dlygate4sd3_1
 Xd3 tap2 vss vss vdd vdd tap3 sky130_fd_sc_hd__dlygate4sd3_1
@@ -39,20 +39,20 @@ Xi_end tap15 vss vss vdd vdd end_n sky130_fd_sc_hd__inv_1
 Xn_settle tap8 end_n vss vss vdd vdd settle_n sky130_fd_sc_hd__nand2_1
 * drives the period_ref gates and the ramp reset gate
 Xi_settle settle_n vss vss vdd vdd settle sky130_fd_sc_hd__inv_2
-* lead tap, a node of its own so that the benches can measure it
-Xb_lead tap25 vss vss vdd vdd lead sky130_fd_sc_hd__buf_2
+* onset tap, a node of its own so that the benches can measure it
+Xb_onset tap25 vss vss vdd vdd onset sky130_fd_sc_hd__buf_2
 
-* crossing flag and lead flag, both cleared by settle
+* crossing flag and onset flag, both cleared by settle
 * Done clocks the flag, so only its first rising edge after the release counts and a level that
 * stays high cannot end the next period's pulse.
 XF done vdd settle_n vss vss vdd vdd crossed sky130_fd_sc_hd__dfrtp_1
-XL lead vdd settle_n vss vss vdd vdd led sky130_fd_sc_hd__dfrtp_1
+XL onset vdd settle_n vss vss vdd vdd led sky130_fd_sc_hd__dfrtp_1
 
-* invert and blank taken at the lead tap
-* An inverted pulse runs on to the next lead tap, so both are held from tap to tap and a change of
+* invert and blank taken at the onset tap
+* An inverted pulse runs on to the next onset tap, so both are held from tap to tap and a change of
 * invert or blank at the clock edge cannot cut or stretch the pulse in flight.
-XI lead invert rst_n vss vss vdd vdd invert_held sky130_fd_sc_hd__dfrtp_1
-XB lead blank rst_n vss vss vdd vdd blank_held sky130_fd_sc_hd__dfstp_1
+XI onset invert rst_n vss vss vdd vdd invert_held sky130_fd_sc_hd__dfrtp_1
+XB onset blank rst_n vss vss vdd vdd blank_held sky130_fd_sc_hd__dfstp_1
 
 * pulse
 Xa_on crossed led vss vss vdd vdd on sky130_fd_sc_hd__and2b_1

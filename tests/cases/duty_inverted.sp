@@ -1,9 +1,9 @@
 * duty_per_period on an inverted heater waveform: the heater is on while the node is high
 
-* lead tap 10 ns after each clock edge (edges at 50 ns + k x 500 ns)
+* onset tap 10 ns after each clock edge (edges at 50 ns + k x 500 ns)
 .subckt pulse_stub
-Vlead lead 0 pulse(0 1.8 59.95n 0.1n 0.1n 100n 500n)
-Rlead lead 0 1k
+Vonset onset 0 pulse(0 1.8 59.95n 0.1n 0.1n 100n 500n)
+Ronset onset 0 1k
 .ends
 .subckt core_stub
 Xpulse pulse_stub

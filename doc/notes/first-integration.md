@@ -1,7 +1,7 @@
 # First integration at tt
 
 The first run of the whole core (schematic, tt, trim 16 with no search, codes held one period
-each) gave these duties, measured at vhv/2 from 1 ns after each lead tap:
+each) gave these duties, measured at vhv/2 from 1 ns after each onset tap:
 
 | code | duty (%) | ideal (%) |
 | --- | --- | --- |
@@ -13,7 +13,7 @@ each) gave these duties, measured at vhv/2 from 1 ns after each lead tap:
 | 448 | 87.013 | 87.500 |
 | 511 | 99.045 | 99.805 |
 
-The threshold sat at 0.385 V, the lead tap came 9.7 ns after the clock edge and the code 511
-crossing 14.8 ns after it, so D(0) − t_lead is about 5 ns. The run was a development deck outside
+The threshold sat at 0.385 V, the onset tap came 9.7 ns after the clock edge and the code 511
+crossing 14.8 ns after it, so D(0) − t_onset is about 5 ns. The run was a development deck outside
 the repository. The benches of the repository, with their trim search, have not yet been run on
 this core.
