@@ -3,7 +3,7 @@
 * bench timing and defaults; a bench overrides them after this include
 .param period=500n first_edge=50n
 .param t_release=2 t_reassert=1 gap=0 gap_edge=30 t_logic=1.5n
-.param trim=16 code_all=0 search=0
+.param trim=16 code_all=0
 .param search_code=255
 .param tclk_period=1 tclk_shift=0 tclk_shift_at=1 test_mode=0 arm_at=0 arm_width=1u arm_every=1
 

@@ -12,11 +12,6 @@ def test_each_edge_takes_its_code(run_case):
     assert codes == {1: 0, 2: 511, 3: 256, 4: 255, 5: 170, 6: 85}
 
 
-def test_search_holds_search_code(run_case):
-    codes = values(run_case("code_sources_search.sp"), "code")
-    assert codes == {edge: 255 for edge in range(1, 7)}
-
-
 def test_committed_file_is_generated(tmp_path):
     target = tmp_path / "code_sources.spice"
     subprocess.run([sys.executable, str(ROOT / "scripts" / "make_code_sources.py"), "--out", str(target)],

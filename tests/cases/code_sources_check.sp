@@ -1,6 +1,6 @@
 * code pins: the code taken at each edge, decoded from the PWL sources
 
-.param vdd=1.8 period=500n first_edge=50n search=0 search_code=255 code_all=7
+.param vdd=1.8 period=500n first_edge=50n code_all=7
 .include $ROOT/benches/code_sources.spice
 .param code1=0 code2=511 code3=256 code4=255 code5=170 code6=85
 
