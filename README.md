@@ -52,7 +52,7 @@ search, in one run of `signoff run signoff/tauheat.toml` on commit 6e09fae (run 
 
 Run S1 took 1414 s for its benches on 8 cores. The whole bench took 447 s at tt in that run,
 against a budget of 90 s. The model, the logic bench and flow, the drawn core and the planted
-faults are not built yet. CI wall time: CI_TIME.
+faults are not built yet. CI wall time: 1137 s for `.ci/run` on a clean clone with an empty HOME (8 cores), which ended SIGNOFF OPEN.
 
 Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending,
 which CI prints.

@@ -9,3 +9,8 @@ cause is the small cascodes of ramp_source (0.5 um by 0.25 um on the reference a
 branches). Their threshold mismatch moves the 0.3 V left across the unit sources, so a source
 can leave saturation and change the I_ref to I_ramp ratio. This has not been simulated in
 isolation yet. The row stays on the pending list with its figure.
+
+Sample 12 gives no figure at all. Its code-255 crossing came 140 ns after the onset tap at mid
+trim and 181 ns at trim 0, and at trim 1 in period 7 no crossing came. A lost crossing in one
+period is the same symptom as at ss_cold (see the note on lost crossings at ss_cold), so both
+are looked at together.
