@@ -5,7 +5,7 @@
 .param t_release=2 t_reassert=1 gap=0 gap_edge=30 t_logic=1.5n
 .param trim=16 code_all=0
 .param search_code=255
-.param tclk_period=1 tclk_shift=0 tclk_shift_at=1 test_mode=0 arm_at=0 arm_width=1u arm_every=1
+.param test_mode=0
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -26,14 +26,25 @@ Vrst rst_src 0 pwl(0 0 10n 0 11n {vdd} {t_reassert} {vdd} {t_reassert + 1n} 0
 + {t_release} 0 {t_release + 1n} {vdd})
 Rrst rst_src rst_n 50
 
-* test mode: tester clock and arming, idle unless test_mode=1
-* The tester clock moves by tclk_shift at tclk_shift_at, so one run sees two phases.
-Vtclk_early tclk_early 0 pulse(0 {vdd} 0 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period})
-Vtclk_late tclk_late 0 pulse(0 {vdd} {tclk_shift} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period})
-Btclk tclk_src 0 v = time < tclk_shift_at ? v(tclk_early) : v(tclk_late)
+* test mode: arming and tester clock, idle unless test_mode=1
+* Every edge of a pulse source is a breakpoint, so the tester clock exists only in a window of
+* tclk_cycles cycles from tclk_lead ahead of each of the eight armings. From arming
+* tclk_shift_from on it runs tclk_shift later, so one run sees two phases.
+.param tclk_period=5n tclk_cycles=150 tclk_lead=10n tclk_shift=0 tclk_shift_from=5
+.param arm_first=0 arm_every=1u arm_width=680n
+.func tclk_start(k) {test_mode > 0 ? arm_first + (k - 1) * arm_every - tclk_lead
++ + (k >= tclk_shift_from) * tclk_shift : 1}
+Vtclk1 tclk_1 0 pulse(0 {vdd} {tclk_start(1)} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles})
+Vtclk2 tclk_2 tclk_1 pulse(0 {vdd} {tclk_start(2)} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles})
+Vtclk3 tclk_3 tclk_2 pulse(0 {vdd} {tclk_start(3)} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles})
+Vtclk4 tclk_4 tclk_3 pulse(0 {vdd} {tclk_start(4)} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles})
+Vtclk5 tclk_5 tclk_4 pulse(0 {vdd} {tclk_start(5)} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles})
+Vtclk6 tclk_6 tclk_5 pulse(0 {vdd} {tclk_start(6)} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles})
+Vtclk7 tclk_7 tclk_6 pulse(0 {vdd} {tclk_start(7)} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles})
+Vtclk8 tclk_src tclk_7 pulse(0 {vdd} {tclk_start(8)} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles})
 Rtclk tclk_src tclk 50
 Ctclk tclk 0 5f
-Vtest_en test_en_src 0 pulse(0 {vdd * test_mode} {arm_at} 1n 1n {arm_width} {arm_every})
+Vtest_en test_en_src 0 pulse(0 {vdd * test_mode} {test_mode > 0 ? arm_first : 1} 1n 1n {arm_width} {arm_every})
 Rtest_en test_en_src test_en 50
 Ctest_en test_en 0 5f
 

@@ -21,8 +21,11 @@ def ngspice():
 def run_case(ngspice, tmp_path):
     """Run a deck of tests/cases with $ROOT set to the project, and return its output."""
 
-    def run(name):
+    def run(name, replace=None):
         text = (CASES / name).read_text().replace("$ROOT", str(ROOT))
+        for old, new in (replace or {}).items():
+            assert old in text, f"{old!r} is not in {name}"
+            text = text.replace(old, new)
         deck = tmp_path / name
         deck.write_text(text)
         result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True,

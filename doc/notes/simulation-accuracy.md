@@ -1,0 +1,40 @@
+# Simulation accuracy and solver settings
+
+The benches first ran `tran 1n` at ngspice's default tolerances. At ss_cold the pwm bench lost
+whole periods: done rose, but the crossing flag (the dfrtp that done clocks) never set, so the
+ramp ran into its clamp and the heater stayed on (see the note on lost crossings at ss_cold).
+The same deck at reltol=1e-4 gave the right pulse in every period. Because ngspice sets trtol
+to 1 as soon as XSPICE devices are in the deck ("Reducing trtol to 1 for xspice 'A' devices"),
+the local truncation error limit was already tight, and the default reltol of 1e-3 was what let
+the flop's internal nodes be stepped over.
+
+We compared the pwm bench at tt and ss_cold over several settings. Each row is one
+`signoff sim signoff/tauheat.toml pwm --corner CORNER` on the schematic, run from a clone of
+commit ee89c08 with the `[spice]` settings of the row. The reference row is the tightest
+setting. Wall times are with four to eight runs sharing the 8 cores, so they compare only
+roughly.
+
+| setting | ss_cold duty error (%) | ss_cold step (%) | ss_cold duty at 0 (%) | tt duty error (%) | tt step (%) | tt duty at 0 (%) | wall time ss_cold / tt (s) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| default (reltol 1e-3, Sparse) | 86.59 (lost periods) | 0.208 | 1.2924 | | | | 203 / |
+| reltol 1e-4, Sparse | 1.2555 | 0.5008 | 1.2937 | | | | 417 / |
+| reltol 1e-4, KLU | 1.2561 | 0.5002 | 1.2938 | 1.0132 | 0.0087 | 1.1252 | 338 / 372 |
+| reltol 1e-4, KLU, max step 5 ns | 1.2560 | 0.5003 | 1.2937 | 1.0127 | 0.0076 | 1.1389 | 311 / 338 |
+| reltol 1e-4, KLU, max step 0.2 ns | 1.2549 | 0.5001 | 1.2934 | | | | 467 / |
+| reltol 1e-4, KLU, xtrtol 7 | 1.2454 | 0.4932 | 1.2886 | 1.0048 | 0.0090 | 1.1111 | 205 / 231 |
+| reltol 1e-4, KLU, xtrtol 3 (chosen) | 1.2551 | 0.5021 | 1.2927 | 1.0162 | 0.0110 | 1.1390 | 267 / 292 |
+| reltol 1e-5, Sparse (reference) | 1.2566 | 0.5009 | 1.2966 | 1.0129 | 0.0070 | 1.1398 | 794 / 903 |
+
+The chosen setting is reltol=1e-4 with KLU and `set xtrtol=3`, in the `[spice]` table of
+signoff/tauheat.toml, so it reaches every run. Against the reference it moves every pwm figure
+by 0.004% of the period or less at both corners, and the end steps by 0.03 LSB or less. xtrtol=7
+was faster but moved the duty at code 0 at tt by 0.029%, which leaves too little of the 0.05%
+that we allow for accuracy. A 5 ns maximum step saved about 10% and changed nothing at this
+reltol. It is not used, because the saving is small and it gives the integrator more room to
+step over a latch.
+The trim code found was the same in every row (17 at ss_cold, 15 at tt).
+
+The time points are not spread evenly. In the run at reltol 1e-4 with KLU at ss_cold (52,628
+points), 24,000 fall in the 20 ns after each rising clock edge and 14,600 in the 10 ns after
+each falling edge, while the falling edge does nothing but ripple down the 25-cell delay line of
+the pulse former. The ramp itself costs little.
