@@ -38,3 +38,9 @@ The time points are not spread evenly. In the run at reltol 1e-4 with KLU at ss_
 points), 24,000 fall in the 20 ns after each rising clock edge and 14,600 in the 10 ns after
 each falling edge, while the falling edge does nothing but ripple down the 25-cell delay line of
 the pulse former. The ramp itself costs little.
+
+The whole bench at tt was compared the same way, each setting in one `signoff sim
+signoff/tauheat.toml whole --corner tt` from a clone of commit ee89c08 with the new harness. At
+the chosen setting it read 0.98073% (481 s of wall time, ten runs sharing the cores), and at
+reltol=1e-5 with KLU 0.98041% (1095 s). The duty of every one of its 15 measured periods moved
+by 0.0042% of the period or less. The whole bench has not been compared at ss_cold.
