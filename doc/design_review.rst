@@ -41,7 +41,7 @@ sign-off run that the README's results table names, at tt unless a row says othe
      - Trim search of three periods inside one transient; benches print at 1 ns and let the
        integrator step at the edges; the tester clock exists only around each arming. The
        accuracy that the crossing flag needs (reltol 1e-4) costs time, and the whole bench
-       takes about 500 s, over its budget (pending).
+       takes 346 s alone on one core, over its budget of 240 s (pending).
      - CI wall time in the README
    * - R5
      - The test counter loses pulses shorter than a tclk period.

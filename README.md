@@ -33,29 +33,46 @@ and a 200 MHz test-mode counter are SystemVerilog.
 ## Results
 
 All figures are from the schematic (no layout is extracted yet), after each bench's own trim
-search, in one run of `signoff run signoff/tauheat.toml` on commit 6e09fae (run S1 below).
+search, in run C1: `.ci/run` on a clean clone of commit 497588e with an empty HOME, which ran
+`signoff run signoff/tauheat.toml` on 8 cores. Every run used reltol=1e-4 with the KLU solver
+and xtrtol=3, which moved no pwm or whole figure by more than 0.005% of the period against
+reltol=1e-5 (doc/notes/simulation-accuracy.md).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | state |
 | --- | --- | --- | --- | --- | --- | --- |
 | whole-circuit duty error (whole bench) | ≤ 2% | 0.98% | | | | met |
-| duty error at codes 64 to 448 (pwm) | ≤ 2% | 1.01% | 86.6% | 1.05% | 1.17% | missed at ss_cold |
-| duty at code 0 (pwm) | ≤ 2% | 1.13% | 1.29% | 1.23% | 1.46% | met |
-| duty at code 0, stretch (pwm) | ≤ 0.5% | 1.13% | 1.29% | 1.23% | 1.46% | missed |
-| duty at code 511 (pwm) | ≥ 98% | 99.03% | 98.81% | 98.88% | 98.71% | met |
-| step from 255 to 256 (pwm) | ≤ 1% | 0.008% | 0.21% | 0.36% | 0.54% | met on the schematic |
-| end-code steps, least (pwm) | ≥ 0.5 LSB | 0.92 | -3.10 | 0.79 | 0.91 | missed at ss_cold |
-| end-code steps, most (pwm) | ≤ 1.5 LSB | 1.05 | 497.7 | 1.14 | 1.01 | missed at ss_cold |
+| duty error at codes 64 to 448 (pwm) | ≤ 2% | 1.02% | 1.26% | 1.06% | 1.18% | met |
+| duty at code 0 (pwm) | ≤ 2% | 1.14% | 1.29% | 1.25% | 1.47% | met |
+| duty at code 0, stretch (pwm) | ≤ 0.5% | 1.14% | 1.29% | 1.25% | 1.47% | missed |
+| duty at code 511 (pwm) | ≥ 98% | 99.03% | 98.84% | 98.87% | 98.70% | met |
+| step from 255 to 256 (pwm) | ≤ 1% | 0.011% | 0.50% | 0.34% | 0.53% | met on the schematic |
+| end-code steps, least (pwm) | ≥ 0.5 LSB | 0.94 | 0.92 | 0.93 | 0.96 | met |
+| end-code steps, most (pwm) | ≤ 1.5 LSB | 1.02 | 1.07 | 1.04 | 1.00 | met |
 | heater node when on (heater, 85 C, four supply pairs) | ≤ 0.25 V | | | 0.037 V | | met |
 | overhead at code 256 (power) | ≤ 350 µW | 235 µW | | | | met |
-| test-mode count error (testmode) | ≤ 2 | 0.77 | 0.83 | 0.72 | 0.79 | met |
-| duty sigma at code 128 (mismatch, 20 samples) | ≤ 1% | no figure | | | | open, one sample without a crossing |
+| test-mode count error (testmode) | ≤ 2 | 0.77 | 0.84 | 0.73 | 0.80 | met |
+| duty sigma at code 128 (mismatch, 20 samples) | ≤ 1% | 2.29% | | | | missed |
 
-Run S1 took 1414 s for its benches on 8 cores. The whole bench took 447 s at tt in that run,
-against a budget of 90 s. The model, the logic bench and flow, the drawn core and the planted
-faults are not built yet. CI wall time: 1137 s for `.ci/run` on a clean clone with an empty HOME (8 cores), which ended SIGNOFF OPEN.
+The duty sigma is missed because the comparator's input offset (a sigma of about 70 mV against a
+threshold near 0.4 V) acts as a gain error wider than the trim range, so five of the 20 samples
+end on a trim rail (doc/notes/mismatch-spread.md). The model, the logic bench and flow, the
+drawn core, the supply bench and the planted faults are not built yet. Rows that are not met
+yet, and parts that are not built yet, are listed in signoff/pending, which CI prints.
 
-Rows that are not met yet, and parts that are not built yet, are listed in signoff/pending,
-which CI prints.
+Wall time of each run in C1, with eight runs sharing the 8 cores:
+
+| bench | runs | wall time of one run |
+| --- | --- | --- |
+| whole | tt | 322 s |
+| pwm | four corners | 214 to 261 s |
+| testmode | four corners | 529 to 556 s |
+| mismatch | 20 samples at tt | 95 to 121 s |
+| power | tt | 98 s |
+| heater | four supply pairs at ss_hot | 43 to 45 s |
+
+Alone on one core, the whole bench took 346 s at tt, set-up included (`signoff sim signoff/tauheat.toml whole
+--corner tt` on commit 6e262e5), against a budget of 240 s. CI wall time: 997 s for `.ci/run` in C1,
+which ended SIGNOFF OPEN.
 
 ## Running it
 
