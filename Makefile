@@ -20,6 +20,13 @@ tables:
 	$(PYTHON) scripts/gmid_tables.py --out tables
 	$(PYTHON) scripts/delay_tables.py --out tables
 
+# drawn core
+.PHONY: layout
+layout: build/gds/cap_array.gds
+
+build/gds/cap_array.gds: scripts/draw_cap_array.py
+	$(PYTHON) scripts/draw_cap_array.py --out $@
+
 # the whole circuit at the typical corner
 main: rtl
 	signoff sim $(CONFIG) whole --corner tt

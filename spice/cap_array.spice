@@ -17,20 +17,9 @@ XMsw5 bp5 en5 vss vss sky130_fd_pr__nfet_01v8 w=3.52 l=0.15 nf=2 ad=0.5104 as=1.
 XMsw6 bp6 en6 vss vss sky130_fd_pr__nfet_01v8 w=7.04 l=0.15 nf=2 ad=1.0208 as=2.0416 pd=7.62 ps=15.24
 XMsw7 bp7 en7 vss vss sky130_fd_pr__nfet_01v8 w=14.08 l=0.15 nf=4 ad=2.0416 as=3.0624 pd=15.24 ps=22.86
 
-* wire and bottom-plate estimates
-* the kit MIM model has no plate-to-substrate part, so 0.3 fF per unit is put on each bottom plate
-Cw_ramp ramp vss 20f
-Cbp0 bp0 vss 0.3f
-Cbp1 bp1 vss 0.6f
-Cbp2 bp2 vss 1.2f
-Cbp3 bp3 vss 2.4f
-Cbp4 bp4 vss 4.8f
-Cbp5 bp5 vss 9.6f
-Cbp6 bp6 vss 19.2f
-Cbp7 bp7 vss 38.4f
-
 * unit capacitors
-* 3 x 3 um is 19.96 fF at tt. c0 is the top plate (capm, met4) on the ramp, c1 the met3 bottom plate
+* 3 x 3 um is 19.96 fF at tt. c0 is the top plate (capm, met4) on the ramp, c1 the met3 bottom plate.
+* Plate-to-substrate and wiring loads come from the extracted layout (scripts/draw_cap_array.py).
 
 * bit 0
 XC0_0 ramp bp0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
