@@ -28,13 +28,13 @@ build/gds/cap_array.gds: scripts/draw_cap_array.py
 	$(PYTHON) scripts/draw_cap_array.py --out $@
 
 # the whole circuit at the typical corner
-main: rtl
+main: rtl layout
 	signoff sim $(CONFIG) whole --corner tt
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 pending:

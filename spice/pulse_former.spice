@@ -1,13 +1,14 @@
 * pulse_former: delay line, crossing flag and pulse latch
-.subckt pulse_former clk done invert blank rst_n settle ramp_rst pwm vdd vss
+.subckt pulse_former clk done onset_n invert blank rst_n settle ramp_rst onset_rst pwm vdd vss
 
 * clock buffer
 Xck clk vss vss vdd vdd tap0 sky130_fd_sc_hd__clkbuf_2
 
 * delay line
-* dlygate4sd3 is about 0.42 ns each at tt. Settle must rise well after the logic has moved phase
-* (1.5 ns in the benches), so it starts eight cells down, near 3.5 ns. Seven more cells give the
-* 3 ns discharge, and ten more put the onset tap 4 ns after the ramp release, below D(0).
+* dlygate4sd3 is about 0.35 ns each at tt. Settle must rise well after the logic has moved phase
+* (1.5 ns in the benches), so it starts eight cells down, near 3.5 ns, and seven more cells give
+* the discharge. The second group starts from an and2 with tap0, so the falling clock edge clears
+* both groups side by side. Only rising edges are timed.
 Xd1 tap0 vss vss vdd vdd tap1 sky130_fd_sc_hd__dlygate4sd3_1
 Xd2 tap1 vss vss vdd vdd tap2 sky130_fd_sc_hd__dlygate4sd3_1
 Xd3 tap2 vss vss vdd vdd tap3 sky130_fd_sc_hd__dlygate4sd3_1
@@ -16,31 +17,25 @@ Xd5 tap4 vss vss vdd vdd tap5 sky130_fd_sc_hd__dlygate4sd3_1
 Xd6 tap5 vss vss vdd vdd tap6 sky130_fd_sc_hd__dlygate4sd3_1
 Xd7 tap6 vss vss vdd vdd tap7 sky130_fd_sc_hd__dlygate4sd3_1
 Xd8 tap7 vss vss vdd vdd tap8 sky130_fd_sc_hd__dlygate4sd3_1
-Xd9 tap8 vss vss vdd vdd tap9 sky130_fd_sc_hd__dlygate4sd3_1
+Xg9 tap8 tap0 vss vss vdd vdd line8 sky130_fd_sc_hd__and2_1
+Xd9 line8 vss vss vdd vdd tap9 sky130_fd_sc_hd__dlygate4sd3_1
 Xd10 tap9 vss vss vdd vdd tap10 sky130_fd_sc_hd__dlygate4sd3_1
 Xd11 tap10 vss vss vdd vdd tap11 sky130_fd_sc_hd__dlygate4sd3_1
 Xd12 tap11 vss vss vdd vdd tap12 sky130_fd_sc_hd__dlygate4sd3_1
 Xd13 tap12 vss vss vdd vdd tap13 sky130_fd_sc_hd__dlygate4sd3_1
 Xd14 tap13 vss vss vdd vdd tap14 sky130_fd_sc_hd__dlygate4sd3_1
 Xd15 tap14 vss vss vdd vdd tap15 sky130_fd_sc_hd__dlygate4sd3_1
-Xd16 tap15 vss vss vdd vdd tap16 sky130_fd_sc_hd__dlygate4sd3_1
-Xd17 tap16 vss vss vdd vdd tap17 sky130_fd_sc_hd__dlygate4sd3_1
-Xd18 tap17 vss vss vdd vdd tap18 sky130_fd_sc_hd__dlygate4sd3_1
-Xd19 tap18 vss vss vdd vdd tap19 sky130_fd_sc_hd__dlygate4sd3_1
-Xd20 tap19 vss vss vdd vdd tap20 sky130_fd_sc_hd__dlygate4sd3_1
-Xd21 tap20 vss vss vdd vdd tap21 sky130_fd_sc_hd__dlygate4sd3_1
-Xd22 tap21 vss vss vdd vdd tap22 sky130_fd_sc_hd__dlygate4sd3_1
-Xd23 tap22 vss vss vdd vdd tap23 sky130_fd_sc_hd__dlygate4sd3_1
-Xd24 tap23 vss vss vdd vdd tap24 sky130_fd_sc_hd__dlygate4sd3_1
-Xd25 tap24 vss vss vdd vdd tap25 sky130_fd_sc_hd__dlygate4sd3_1
 
 * settle pulse
+* tap0 in the gate holds settle low while the groups clear, whatever order tap8 and tap15 fall in
 Xi_end tap15 vss vss vdd vdd end_n sky130_fd_sc_hd__inv_1
-Xn_settle tap8 end_n vss vss vdd vdd settle_n sky130_fd_sc_hd__nand2_1
+Xn_settle tap8 end_n tap0 vss vss vdd vdd settle_n sky130_fd_sc_hd__nand3_1
 * drives the period_ref gates and the ramp reset gate
 Xi_settle settle_n vss vss vdd vdd settle sky130_fd_sc_hd__inv_2
-* onset tap, a node of its own so that the benches can measure it
-Xb_onset tap25 vss vss vdd vdd onset sky130_fd_sc_hd__buf_2
+* onset from the replica ramp's comparator, whose output falls at its crossing
+Xi_onset onset_n vss vss vdd vdd onset sky130_fd_sc_hd__inv_2
+* the replica is reset from settle to the release and from its crossing to the next settle
+Xo_onset settle led vss vss vdd vdd onset_rst sky130_fd_sc_hd__or2_1
 
 * crossing flag and onset flag, both cleared by settle
 * Done clocks the flag, so only its first rising edge after the release counts and a level that
@@ -48,8 +43,8 @@ Xb_onset tap25 vss vss vdd vdd onset sky130_fd_sc_hd__buf_2
 XF done vdd settle_n vss vss vdd vdd crossed sky130_fd_sc_hd__dfrtp_1
 XL onset vdd settle_n vss vss vdd vdd led sky130_fd_sc_hd__dfrtp_1
 
-* invert and blank taken at the onset tap
-* An inverted pulse runs on to the next onset tap, so both are held from tap to tap and a change of
+* invert and blank taken at the onset
+* An inverted pulse runs on to the next onset, so both are held from tap to tap and a change of
 * invert or blank at the clock edge cannot cut or stretch the pulse in flight.
 XI onset invert rst_n vss vss vdd vdd invert_held sky130_fd_sc_hd__dfrtp_1
 XB onset blank rst_n vss vss vdd vdd blank_held sky130_fd_sc_hd__dfstp_1
@@ -69,4 +64,5 @@ Xo_reset crossed settle blank vss vss vdd vdd ramp_rst sky130_fd_sc_hd__or3_4
 Cw_pwm pwm vss 5f
 Cw_ramp_rst ramp_rst vss 10f
 Cw_settle settle vss 10f
+Cw_onset_rst onset_rst vss 5f
 .ends pulse_former

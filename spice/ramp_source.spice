@@ -1,5 +1,5 @@
 * ramp_source: resistor-fed bias, trimmed ramp current, reference current and comparator bias
-.subckt ramp_source iramp iref ramp_rst trim0 trim1 trim2 trim3 trim4 ibias vdd vss
+.subckt ramp_source iramp iref ionset ramp_rst trim0 trim1 trim2 trim3 trim4 ibias ibias_onset vdd vss
 
 * bias reference
 * about 1.16 Mohm for 1 uA with the diode at 0.64 V
@@ -12,6 +12,8 @@ XMnp pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd
 XMnpr pbias_ramp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnc pcasc nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnb ibias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+* onset comparator bias 5 uA
+XMnbo ibias_onset nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
 
 * cascode bias
 * long and narrow, so about 0.3 V is left across the unit sources under the cascodes
@@ -31,6 +33,10 @@ XMpdrc pbias_ramp pcasc sdr vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.14
 * reference current, ten units
 XMpr sr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
 XMprc iref pcasc sr vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* onset replica current, a copy of I_ref
+XMpo so pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+XMpoc ionset pcasc so vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ramp current, 64 units plus trim
 XMpb sb pbias_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=64 ad=9.28 as=9.57 pd=82.56 ps=85.14

@@ -20,13 +20,18 @@ Xb_phase l_phase vss vss vdd vdd phase sky130_fd_sc_hd__buf_2
 Xi_rst rst_n vss vss vdd vdd ref_rst sky130_fd_sc_hd__inv_2
 
 * ramp, threshold and crossing
-Xsource iramp iref ramp_rst trim0 trim1 trim2 trim3 trim4 ibias vdd vss ramp_source
+Xsource iramp iref ionset ramp_rst trim0 trim1 trim2 trim3 trim4 ibias ibias_onset vdd vss ramp_source
 Xarray iramp ramp_rst en0 en1 en2 en3 en4 en5 en6 en7 vss cap_array
 Xref iref vth phase settle ref_rst vdd vss period_ref
 Xcomp iramp vth done ibias vdd vss comparator
 
+* onset replica
+* vth goes on the comparator's quiet diode side, so its output falls at the replica's crossing
+Xonset ionset onset_rst vss onset_ramp
+Xcomp_onset vth ionset onset_n ibias_onset vdd vss comparator
+
 * pulse and output
-Xpulse clk done invert blank rst_n settle ramp_rst pwm vdd vss pulse_former
+Xpulse clk done onset_n invert blank rst_n settle ramp_rst onset_rst pwm vdd vss pulse_former
 Xshift pwm gate_hv vdd vhv vss level_shifter
 Xswitch gate_hv heat heat_on vdd vhv vss pgnd heater_switch
 
