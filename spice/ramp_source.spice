@@ -4,47 +4,55 @@
 * bias reference
 * about 1.16 Mohm for 1 uA with the diode at 0.64 V
 XR1 vdd nbias vss sky130_fd_pr__res_high_po w=0.35 l=1186
-* 0.5 uA per W=1 L=2 finger, long for matching
+* 0.5 uA per W=1 L=2 finger
 XMnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
-* nmos mirror: pmos diodes 1 uA and 0.5 uA, cascode bias 0.5 uA, comparator bias 5 uA
+* nmos mirror: pmos diode 1 uA, cascode bias 0.5 uA, comparator bias 5 uA
+* Their mismatch moves every pmos output together, so it leaves the current ratio alone.
 XMnp pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XMnpr pbias_ramp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnc pcasc nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnb ibias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
 
 * cascode bias
 * long and narrow, so about 0.3 V is left across the unit sources under the cascodes
-XMpc pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpc pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* unit source W=1 L=8 at 0.1 uA, gm/Id about 11 at tt
+* Vth mismatch is the kit's only mismatch term for these devices, so 80 um2 in the reference
+* branch keeps the ratio sigma near 0.8%. Every unit hangs from the one gate pbias.
 
 * pmos diode, ten units
-* unit finger W=1 L=2 at 0.1 uA; cascodes at five times the unit density
-XMpd sd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+XMpd sd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
 XMpdc pbias pcasc sd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* pmos diode of the ramp sources, five units
-* The ramp gates get their own diode. When the ramp runs into vdd and is then reset, the 95 ramp
-* fingers kick their gate by tens of mV for about 100 ns, which must not reach I_ref.
-XMpdr sdr pbias_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 nf=5 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XMpdrc pbias_ramp pcasc sdr vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
 * reference current, ten units
-XMpr sr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+XMpr sr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
 XMprc iref pcasc sr vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ramp current, 64 units plus trim
-XMpb sb pbias_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=64 ad=9.28 as=9.57 pd=82.56 ps=85.14
-XMpt0 st0 pbias_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpt1 st1 pbias_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XMpt2 st2 pbias_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-XMpt3 st3 pbias_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
-XMpt4 st4 pbias_ramp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
-* trim switches, minimum size since they carry at most 1.6 uA
+XMpb sb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 nf=64 ad=9.28 as=9.57 pd=82.56 ps=85.14
+XMpt0 st0 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpt1 st1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMpt2 st2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XMpt3 st3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
+XMpt4 st4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22
+
+* trim steering
+* An unused trim unit is steered into a dump cascode, not switched off. A unit that stops
+* conducting drops out of saturation and its channel charge kicks the shared gate, which
+* would upset I_ref for about a period after every trim change of the search.
 XMps0 sb trim_n0 st0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMps1 sb trim_n1 st1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMps2 sb trim_n2 st2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMps3 sb trim_n3 st3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMps4 sb trim_n4 st4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpx0 sx trim0 st0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpx1 sx trim1 st1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpx2 sx trim2 st2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpx3 sx trim3 st3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMpx4 sx trim4 st4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* dump cascode, so the parked units see the same drain voltage as the used ones
+XMpxc vss pcasc sx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * one small cascode keeps the drain capacitance seen by the ramp low
 XMpbc isum pcasc sb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
@@ -55,7 +63,7 @@ XMps iramp ramp_rst isum vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 
 XMnx vss ramp_rst isum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * clamp
 * holds isum near 1.25 V when no reset comes, so the ramp sources stay saturated. Letting them
-* fall out kicks their gate by several mV and the next ramps run fast for about 100 ns.
+* fall out kicks the shared gate by several mV, and I_ref with it, for about 100 ns.
 XMpcl vss pcasc isum vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * control inverters
