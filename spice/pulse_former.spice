@@ -1,5 +1,5 @@
 * pulse_former: delay line, crossing flag and pulse latch
-.subckt pulse_former clk done onset_n invert blank rst_n settle ramp_rst onset_rst pwm vdd vss
+.subckt pulse_former clk done onset_cmp invert blank rst_n settle ramp_rst onset_rst pwm vdd vss
 
 * clock buffer
 Xck clk vss vss vdd vdd tap0 sky130_fd_sc_hd__clkbuf_2
@@ -32,8 +32,8 @@ Xi_end tap15 vss vss vdd vdd end_n sky130_fd_sc_hd__inv_1
 Xn_settle tap8 end_n tap0 vss vss vdd vdd settle_n sky130_fd_sc_hd__nand3_1
 * drives the period_ref gates and the ramp reset gate
 Xi_settle settle_n vss vss vdd vdd settle sky130_fd_sc_hd__inv_2
-* onset from the replica ramp's comparator, whose output falls at its crossing
-Xi_onset onset_n vss vss vdd vdd onset sky130_fd_sc_hd__inv_2
+* onset from the replica ramp's comparator, a node of its own so that the benches can measure it
+Xb_onset onset_cmp vss vss vdd vdd onset sky130_fd_sc_hd__buf_2
 * the replica is reset from settle to the release and from its crossing to the next settle
 Xo_onset settle led vss vss vdd vdd onset_rst sky130_fd_sc_hd__or2_1
 

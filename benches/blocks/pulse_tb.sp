@@ -15,10 +15,10 @@ Vdone done_src 0 pulse({vdd} 0 {first_edge + t_done} 1n 1n 20n {period})
 Rdone done_src done_in 50
 Xi_done done_in vss vss vdd vdd done sky130_fd_sc_hd__inv_1
 
-* onset_n from the replica comparator, falling t_onset after each edge until the replica reset
-Vonset onset_src 0 pulse(0 {vdd} {first_edge + t_onset} 1n 1n 10n {period})
+* the replica comparator's output, rising t_onset after each edge until the replica reset
+Vonset onset_src 0 pulse({vdd} 0 {first_edge + t_onset} 1n 1n 10n {period})
 Ronset onset_src onset_in 50
-Xi_onset onset_in vss vss vdd vdd onset_n sky130_fd_sc_hd__inv_1
+Xi_onset onset_in vss vss vdd vdd onset_cmp sky130_fd_sc_hd__inv_1
 
 * invert from the third edge on, blank and reset released before the first
 * The first period may lose its pulse to blank_held, which is set by reset, so timing starts at the
@@ -30,7 +30,7 @@ Xb_blank blank_src vss vss vdd vdd blank sky130_fd_sc_hd__buf_2
 Vrst rst_src 0 pwl(0 0 5n 0 6n {vdd})
 Xb_rst rst_src vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
-Xdut clk done onset_n invert blank rst_n settle ramp_rst onset_rst pwm vdd vss pulse_former
+Xdut clk done onset_cmp invert blank rst_n settle ramp_rst onset_rst pwm vdd vss pulse_former
 
 * loads: period_ref and ramp reset gates, replica reset, level shifter input
 Csettle settle 0 15f
