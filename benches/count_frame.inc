@@ -1,20 +1,22 @@
 * test-mode count of each arming against its heater pulse, for the bench that includes this file
 * after its transient
 *
-* The bench sets arm_first, arm_every, arm_count, tclk_period and tclk_window. The pulse of an
-* arming is the first whole stretch with the heater node below vhv/2 that starts at least four
-* tester cycles after the arming, and its count is the frame on test_sdo, MSB first, sampled in the
-* middle of each bit from the rise of test_valid. count_error is the worst difference between
-* count and width in tester cycles, and 255 where the pulse or the frame is missing.
+* The bench sets arm_count, tclk_period, and armK and window_endK for K = 1 to arm_count: arming
+* K and the end of its tester clock window. The pulse of an arming is the first whole stretch with
+* the heater node below vhv/2 that starts at least four tester cycles after the arming, and its
+* count is the frame on test_sdo, MSB first, sampled in the middle of each bit from the rise of
+* test_valid. count_error is the worst difference between count and width in tester cycles, and
+* 255 where the pulse or the frame is missing.
 
 .control
 let count_error = 0
 let heat_half = mean(v(vhv)) / 2
 let arm_index = 0
 while arm_index lt arm_count
-  let arm = arm_first + arm_index * arm_every
+  let arm_number = arm_index + 1
+  let arm = arm$&arm_number
   let search_from = arm + 4 * tclk_period
-  let search_to = arm + tclk_window
+  let search_to = window_end$&arm_number
 
   * width of the pulse
   let pulse_on = -1

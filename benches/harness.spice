@@ -1,11 +1,15 @@
 * tauheat testbench harness: supplies, clock, reset, code, trim, co-simulated logic and the heater load
 
 * bench timing and defaults; a bench overrides them after this include
-.param period=500n first_edge=50n
+* Edges 1 and 2 only release the reset synchroniser, so they come 50 ns apart ahead of edge 3.
+* Edge K from 3 on is at first_edge + (K - 1) x period, and edge 4 starts the first whole period
+* whose threshold is used.
+.param period=500n first_edge={150n - 2 * period}
 .param t_release=2 t_reassert=1 gap=0 gap_edge=30 t_logic=1.5n
 .param trim=16 code_all=0
 .param search_code=255
 .param test_mode=0
+.csparam period={period} first_edge={first_edge}
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -13,8 +17,10 @@ Vhv vhv 0 {vhv}
 Vpgnd pgnd 0 0
 
 * clock through 50 ohm with 1 ns edges; gap=1 removes the rising edge number gap_edge
-Vclk clk_a 0 pulse(0 {vdd} {first_edge - 0.5n} 1n 1n {period / 2 - 1n} {period})
-Vgap clk_src clk_a pwl(0 0
+Vclk clk_a 0 pulse(0 {vdd} {first_edge + 2 * period - 0.5n} 1n 1n {period / 2 - 1n} {period})
+Vearly clk_b clk_a pwl(0 0 49.5n 0 50.5n {vdd} 74.5n {vdd} 75.5n 0 99.5n 0 100.5n {vdd} 124.5n {vdd}
++ 125.5n 0)
+Vgap clk_src clk_b pwl(0 0
 + {first_edge + (gap_edge - 1) * period - 3n} 0
 + {first_edge + (gap_edge - 1) * period - 2n} {-vdd * gap}
 + {first_edge + (gap_edge - 0.5) * period + 2n} {-vdd * gap}
@@ -27,24 +33,34 @@ Vrst rst_src 0 pwl(0 0 10n 0 11n {vdd} {t_reassert} {vdd} {t_reassert + 1n} 0
 Rrst rst_src rst_n 50
 
 * test mode: arming and tester clock, idle unless test_mode=1
-* Every edge of a pulse source is a breakpoint, so the tester clock exists only in a window of
-* tclk_cycles cycles from tclk_lead ahead of each of the eight armings. From arming
-* tclk_shift_from on it runs tclk_shift later, so one run sees two phases.
-.param tclk_period=5n tclk_cycles=150 tclk_lead=10n tclk_shift=0 tclk_shift_from=5
-.param arm_first=0 arm_every=1u arm_width=680n
-.func tclk_start(k) {test_mode > 0 ? arm_first + (k - 1) * arm_every - tclk_lead
-+ + (k >= tclk_shift_from) * tclk_shift : 1}
-Vtclk1 tclk_1 0 pulse(0 {vdd} {tclk_start(1)} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles})
-Vtclk2 tclk_2 tclk_1 pulse(0 {vdd} {tclk_start(2)} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles})
-Vtclk3 tclk_3 tclk_2 pulse(0 {vdd} {tclk_start(3)} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles})
-Vtclk4 tclk_4 tclk_3 pulse(0 {vdd} {tclk_start(4)} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles})
-Vtclk5 tclk_5 tclk_4 pulse(0 {vdd} {tclk_start(5)} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles})
-Vtclk6 tclk_6 tclk_5 pulse(0 {vdd} {tclk_start(6)} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles})
-Vtclk7 tclk_7 tclk_6 pulse(0 {vdd} {tclk_start(7)} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles})
-Vtclk8 tclk_src tclk_7 pulse(0 {vdd} {tclk_start(8)} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles})
+* Every edge of a pulse source is a breakpoint, so the tester clock runs only in eight windows,
+* one for each arming of the counter: window K starts at tclk_startK and lasts tclk_cyclesK
+* cycles. test_en rises at armK for 20 ns.
+.param tclk_period=5n
+.param tclk_start1=1 tclk_start2=2 tclk_start3=3 tclk_start4=4
++ tclk_start5=5 tclk_start6=6 tclk_start7=7 tclk_start8=8
+.param tclk_cycles1=1 tclk_cycles2=1 tclk_cycles3=1 tclk_cycles4=1
++ tclk_cycles5=1 tclk_cycles6=1 tclk_cycles7=1 tclk_cycles8=1
+.param arm1=1 arm2=2 arm3=3 arm4=4 arm5=5 arm6=6 arm7=7 arm8=8
+Vtclk1 tclk_1 0 pulse(0 {vdd} {tclk_start1} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles1})
+Vtclk2 tclk_2 tclk_1 pulse(0 {vdd} {tclk_start2} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles2})
+Vtclk3 tclk_3 tclk_2 pulse(0 {vdd} {tclk_start3} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles3})
+Vtclk4 tclk_4 tclk_3 pulse(0 {vdd} {tclk_start4} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles4})
+Vtclk5 tclk_5 tclk_4 pulse(0 {vdd} {tclk_start5} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles5})
+Vtclk6 tclk_6 tclk_5 pulse(0 {vdd} {tclk_start6} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles6})
+Vtclk7 tclk_7 tclk_6 pulse(0 {vdd} {tclk_start7} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles7})
+Vtclk8 tclk_src tclk_7 pulse(0 {vdd} {tclk_start8} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles8})
 Rtclk tclk_src tclk 50
 Ctclk tclk 0 5f
-Vtest_en test_en_src 0 pulse(0 {vdd * test_mode} {test_mode > 0 ? arm_first : 1} 1n 1n {arm_width} {arm_every})
+Vtest_en test_en_src 0 pwl(0 0
++ {arm1} 0 {arm1 + 1n} {vdd * test_mode} {arm1 + 21n} {vdd * test_mode} {arm1 + 22n} 0
++ {arm2} 0 {arm2 + 1n} {vdd * test_mode} {arm2 + 21n} {vdd * test_mode} {arm2 + 22n} 0
++ {arm3} 0 {arm3 + 1n} {vdd * test_mode} {arm3 + 21n} {vdd * test_mode} {arm3 + 22n} 0
++ {arm4} 0 {arm4 + 1n} {vdd * test_mode} {arm4 + 21n} {vdd * test_mode} {arm4 + 22n} 0
++ {arm5} 0 {arm5 + 1n} {vdd * test_mode} {arm5 + 21n} {vdd * test_mode} {arm5 + 22n} 0
++ {arm6} 0 {arm6 + 1n} {vdd * test_mode} {arm6 + 21n} {vdd * test_mode} {arm6 + 22n} 0
++ {arm7} 0 {arm7 + 1n} {vdd * test_mode} {arm7 + 21n} {vdd * test_mode} {arm7 + 22n} 0
++ {arm8} 0 {arm8 + 1n} {vdd * test_mode} {arm8 + 21n} {vdd * test_mode} {arm8 + 22n} 0)
 Rtest_en test_en_src test_en 50
 Ctest_en test_en 0 5f
 

@@ -9,9 +9,13 @@
 .control
 set num_threads=1
 save v(heat)
-tran 1n 2.5u
-* edge 5 is the first unblanked one; the pulse runs from the crossing near 8 ns to edge 6
-meas tran von_v avg v(heat) from=2.15u to=2.45u
+let tstop = first_edge + 4.9 * period
+tran 1n $&tstop
+
+* edge 5 is the first unblanked one, and the pulse runs from its crossing to edge 6
+let settled = first_edge + 4.2 * period
+let before_edge6 = first_edge + 4.8 * period
+meas tran von_v avg v(heat) from=$&settled to=$&before_edge6
 .endc
 
 .end

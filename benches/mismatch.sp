@@ -5,7 +5,8 @@
 
 .control
 save v(heat) v(vhv) v(xcore.xpulse.onset)
-let tstop = 4.6e-6
+* the transient ends 0.6 period after edge 9, once the code 128 pulse of period 9 is over
+let tstop = first_edge + 8.6 * period
 .endc
 
 .include $ROOT/benches/trim_search.inc

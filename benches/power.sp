@@ -5,7 +5,7 @@
 
 .control
 save v(heat) v(vhv) v(vdd) i(vdd) i(vhv) i(vheater) v(xcore.xpulse.onset)
-let tstop = 4.6e-6
+let tstop = first_edge + 9.1 * period
 .endc
 
 .include $ROOT/benches/trim_search.inc
@@ -20,7 +20,7 @@ let last_period = 9
 .control
 * two whole periods from the first unblanked onset tap, one on each reference capacitor
 let window_start = edge_first + onset_offset
-let window_stop = window_start + 2 * 500e-9
+let window_stop = window_start + 2 * period
 let supply_power = -v(vdd) * i(vdd) - v(vhv) * i(vhv)
 let heater_power = i(vheater) * i(vheater) * 750
 meas tran supply_w avg supply_power from=$&window_start to=$&window_stop

@@ -3,12 +3,13 @@
 .include $ROOT/benches/harness.spice
 
 * one code a period from edge 8, after the trim search
+* Code 256 follows at edge 24, so the code 511 pulse ends at its own edge and not in a code 0 pulse.
 .param code8=0 code9=1 code10=2 code11=3 code12=4 code13=64 code14=192 code15=255 code16=256
-+ code17=320 code18=448 code19=507 code20=508 code21=509 code22=510 code23=511
++ code17=320 code18=448 code19=507 code20=508 code21=509 code22=510 code23=511 code24=256
 
 .control
 save v(heat) v(vhv) v(xcore.xpulse.onset)
-let tstop = 11.6e-6
+let tstop = first_edge + 23.1 * period
 .endc
 
 .include $ROOT/benches/trim_search.inc

@@ -2,20 +2,44 @@
 
 .include $ROOT/benches/harness.spice
 
-* After the trim search each code holds two periods from edge 8: 0, 128, 384 and 511 with the
-* tester clock on the period clock's edges, then the same four half a tester cycle later. The
-* counter is armed 100 ns ahead of each code's first edge. Code 0 after 511 is the hard case: the
-* last 511 pulse runs into the first code 0 pulse, so the counter must take the second one.
-.param code8=0 code9=0 code10=128 code11=128 code12=384 code13=384 code14=511 code15=511
-+ code16=0 code17=0 code18=128 code19=128 code20=384 code21=384 code22=511 code23=511
-.param test_mode=1 arm_first={first_edge + 7 * period - 100n} arm_every={2 * period}
-.param tclk_shift={tclk_period / 2} tclk_shift_from=5
-.csparam arm_first={arm_first} arm_every={arm_every} tclk_period={tclk_period}
-.csparam tclk_window={tclk_cycles * tclk_period - tclk_lead}
+* After the trim search the counter is armed eight times, 30 ns ahead of the edge of the period
+* whose pulse it counts: codes 0, 128, 384 and 511 with the tester clock on the period clock's
+* edges, then the same four half a tester cycle later. A pulse that ends at the next period's tap
+* is shifted out about 90 ns after that edge, so an upper-half code is held one period more before
+* the next arming. Code 0 after 511 is the hard case: the counter is armed while the last 511
+* pulse still runs into the first code 0 pulse, so it must take the second one.
+.param code8=0 code9=128 code10=384 code11=384 code12=511 code13=511 code14=0 code15=0
++ code16=128 code17=384 code18=384 code19=511 code20=511
+.func edge(k) {first_edge + (k - 1) * period}
+.param test_mode=1 tclk_lead=10n arm_lead=30n frame=100n tclk_shift={tclk_period / 2}
+.param arm1={edge(8) - arm_lead} arm2={edge(9) - arm_lead} arm3={edge(10) - arm_lead}
++ arm4={edge(12) - arm_lead} arm5={edge(14) - arm_lead} arm6={edge(16) - arm_lead}
++ arm7={edge(17) - arm_lead} arm8={edge(19) - arm_lead}
+.param window_end1={edge(8) + frame} window_end2={edge(9) + period / 4 + frame}
++ window_end3={edge(11) + frame} window_end4={edge(13) + frame} window_end5={edge(15) + frame}
++ window_end6={edge(16) + period / 4 + frame} window_end7={edge(18) + frame}
++ window_end8={edge(20) + frame}
+.param tclk_start1={arm1 - tclk_lead} tclk_start2={arm2 - tclk_lead} tclk_start3={arm3 - tclk_lead}
++ tclk_start4={arm4 - tclk_lead} tclk_start5={arm5 - tclk_lead + tclk_shift}
++ tclk_start6={arm6 - tclk_lead + tclk_shift} tclk_start7={arm7 - tclk_lead + tclk_shift}
++ tclk_start8={arm8 - tclk_lead + tclk_shift}
+.param tclk_cycles1={floor((window_end1 - tclk_start1) / tclk_period) + 1}
++ tclk_cycles2={floor((window_end2 - tclk_start2) / tclk_period) + 1}
++ tclk_cycles3={floor((window_end3 - tclk_start3) / tclk_period) + 1}
++ tclk_cycles4={floor((window_end4 - tclk_start4) / tclk_period) + 1}
++ tclk_cycles5={floor((window_end5 - tclk_start5) / tclk_period) + 1}
++ tclk_cycles6={floor((window_end6 - tclk_start6) / tclk_period) + 1}
++ tclk_cycles7={floor((window_end7 - tclk_start7) / tclk_period) + 1}
++ tclk_cycles8={floor((window_end8 - tclk_start8) / tclk_period) + 1}
+.csparam arm1={arm1} arm2={arm2} arm3={arm3} arm4={arm4} arm5={arm5} arm6={arm6} arm7={arm7}
+.csparam arm8={arm8} tclk_period={tclk_period}
+.csparam window_end1={window_end1} window_end2={window_end2} window_end3={window_end3}
+.csparam window_end4={window_end4} window_end5={window_end5} window_end6={window_end6}
+.csparam window_end7={window_end7} window_end8={window_end8}
 
 .control
 save v(heat) v(vhv) v(test_sdo) v(test_valid)
-let tstop = arm_first + 7 * arm_every + tclk_window
+let tstop = window_end8 + 5e-9
 .endc
 
 .include $ROOT/benches/trim_search.inc

@@ -1,30 +1,37 @@
 * trim search and main transient of the bench that includes this file
 *
 * Edges 5, 6 and 7 take search_code (255), and the first two periods are blank. The transient stops
-* 100 ns ahead of edges 6, 7 and 8, measures the onset-to-crossing time W of the period just run and
-* sets the trim pins for the next one. The step from code 255 to 256 is T - 2 W, so the search aims
-* at W = T/2: period 5 runs at mid trim, period 6 at the code that the 1/I law gives and period 7 at
-* its neighbour on the far side of the target, and the better of the last two is kept from edge 8 on.
-* The search runs inside the one transient because the co-simulated logic cannot be reset.
-* The bench sets tstop and its own saves before this file.
+* a fifth of a period ahead of edges 6, 7 and 8, measures the onset-to-crossing time W of the
+* period just run and sets the trim pins for the next one. The step from code 255 to 256 is T - 2 W,
+* so the search aims at W = T/2: period 5 runs at mid trim, period 6 at the code that the 1/I law
+* gives and period 7 at its neighbour on the far side of the target, and the better of the last two
+* is kept from edge 8 on. The search runs inside the one transient because the co-simulated logic
+* cannot be reset. The bench sets tstop and its own saves (the heater node and vhv among them)
+* before this file.
+*
+* Period 7 follows another lower-half period, so its heater pulse starts cleanly at the onset tap,
+* and heater_delay, the time from that tap to the heater's falling edge, is taken there.
 
 .control
 set num_threads=1
-let half = 250e-9
+let half = period / 2
 let gain16 = 0.8 + 0.4 * 16 / 31
-let edge5 = 50e-9 + 4 * 500e-9
+let edge5 = first_edge + 4 * period
+let stop6 = edge5 + 0.8 * period
+let stop7 = stop6 + period
+let stop8 = stop7 + period
 save v(xcore.settle) v(xcore.xpulse.onset) v(xcore.done)
-stop when time = 2.45e-6
-stop when time = 2.95e-6
-stop when time = 3.45e-6
+stop when time = $&stop6
+stop when time = $&stop7
+stop when time = $&stop8
 tran 1n $&tstop
 
 * periods 5, 6 and 7
 define trimbit(code, b) floor(code / 2^b) - 2 * floor(code / 2^(b + 1))
 let stage = 0
 while stage lt 3
-  let window_start = edge5 + stage * 500e-9
-  let window_stop = window_start + 500e-9
+  let window_start = edge5 + stage * period
+  let window_stop = window_start + period
   let release = -1
   let onset = -1
   let cross = -1
@@ -53,7 +60,7 @@ while stage lt 3
     let trim_next = trim_c
   end
 
-  * then the better of the two
+  * then the better of the two, and the heater's turn-on delay
   if stage eq 2
     let trim_next = trim_b
     if abs(width - half) lt abs(width_b - half)
@@ -61,6 +68,12 @@ while stage lt 3
     end
     let trim_code = trim_next
     echo "trim_code = $&trim_code"
+    let heat_half = mean(v(vhv)) / 2
+    let heater_on = -1
+    meas tran heater_on when v(heat)=$&heat_half fall=1 from=$&onset to=$&cross
+    let heater_delay = heater_on - onset
+    let heater_delay_ns = 1e9 * heater_delay
+    echo "heater_delay_ns = $&heater_delay_ns"
   end
 
   let bit = 0

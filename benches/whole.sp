@@ -2,33 +2,34 @@
 
 .include $ROOT/benches/harness.spice
 
-* After the trim search the reset is asserted 100 ns ahead of edge 8 and held for 10 periods.
-* Edges 18 and 19 release the reset synchroniser, edge 20 is the first working edge and the heater
-* stays blank until edge 22.
-.param t_reassert={first_edge + 7 * period - 100n} t_release={first_edge + 17 * period - 100n}
+* After the trim search the reset is asserted a fifth of a period ahead of edge 8 and held for
+* 10 periods. Edges 18 and 19 release the reset synchroniser, edge 20 is the first working edge
+* and the heater stays blank until edge 22.
+.param t_reassert={first_edge + 6.8 * period} t_release={first_edge + 16.8 * period}
 .param code8=0 code9=0 code10=0 code11=0 code12=0 code13=0 code14=0 code15=0 code16=0 code17=0
 + code18=0 code19=0 code20=100 code21=300
-+ code22=100 code23=300 code24=100 code25=300 code26=255 code27=256 code28=255 code29=256
-+ code30=200 code31=200 code32=200 code33=200 code34=448
++ code22=100 code23=300 code24=100 code25=255 code26=256 code27=255 code28=200 code29=200
++ code30=200 code31=448 code32=448
 
-* edge 31 is missing; window 31 has no onset tap and window 32 sees a threshold integrated over
-* two periods, so both are left out of the error and the periods after them must be right again
-.param gap=1 gap_edge=31
+* Edge 28 is missing, so period 27 lasts two periods, period 28 has no onset tap and period 29
+* sees a threshold integrated over two periods. Periods 28 and 29 are left out of the error, and
+* the periods after them must be right again.
+.param gap=1 gap_edge=28
 
 .csparam code20={code20} code21={code21} code22={code22} code23={code23} code24={code24}
 .csparam code25={code25} code26={code26} code27={code27} code28={code28} code29={code29}
-.csparam code30={code30} code31={code31} code32={code32} code33={code33} code34={code34}
+.csparam code30={code30} code31={code31} gap_edge={gap_edge}
 
 .control
 save v(heat) v(vhv) v(xcore.xpulse.onset)
-let tstop = 17.1e-6
+let tstop = first_edge + 31.1 * period
 .endc
 
 .include $ROOT/benches/trim_search.inc
 
 .control
 let first_period = 20
-let last_period = 34
+let last_period = 31
 .endc
 
 .include $ROOT/benches/duty_per_period.inc
@@ -49,13 +50,16 @@ while edge le last_period
     end
   end
   let error = abs(measured - expected)
-  if (edge ne 31) and (edge ne 32)
+  if (edge ne gap_edge) and (edge ne gap_edge + 1)
     if error gt duty_error_pct
       let duty_error_pct = error
     end
   end
   echo "period $&edge code $&code duty $&measured %"
   let edge = edge + 1
+end
+if duty_pct[0] lt 0
+  let duty_error_pct = 100
 end
 echo "duty_error_pct = $&duty_error_pct"
 echo "blank_duty_pct = $&blank_duty_pct"

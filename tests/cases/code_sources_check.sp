@@ -2,14 +2,16 @@
 
 .param vdd=1.8 period=500n first_edge=50n code_all=7
 .include $ROOT/benches/code_sources.spice
-.param code1=0 code2=511 code3=256 code4=255 code5=170 code6=85
+.param code3=0 code4=511 code5=256 code6=255 code7=170 code8=85
+.csparam period={period} first_edge={first_edge}
 
 .control
 set num_threads=1
-tran 1n 3u
-let edge = 1
-while edge le 6
-  let sample_time = 50e-9 + (edge - 1) * 500e-9 - 10e-9
+let tstop = first_edge + 8 * period
+tran 1n $&tstop
+let edge = 3
+while edge le 8
+  let sample_time = first_edge + (edge - 1) * period - 10e-9
   let value = 0
   let bit = 8
   while bit ge 0

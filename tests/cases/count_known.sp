@@ -36,7 +36,7 @@ Vsdo_1_6 sdo_1_6 sdo_1_5 pulse(0 {1.8 * valid1 * bit(count1, 1)} {1500n + 6 * tc
 Vsdo_1_7 test_sdo sdo_1_6 pulse(0 {1.8 * valid1 * bit(count1, 0)} {1500n + 7 * tclk} 0.1n 0.1n {tclk - 0.2n} 1)
 Rsdo test_sdo 0 1k
 
-.csparam arm_first=100n arm_every=1000n tclk_period={tclk} tclk_window=740n
+.csparam arm1=100n arm2=1100n window_end1=840n window_end2=1840n tclk_period={tclk}
 
 .control
 set num_threads=1

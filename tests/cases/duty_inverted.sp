@@ -1,4 +1,4 @@
-* duty_per_period on an inverted heater waveform: the heater is on while the node is high
+* duty_per_period on the known waveform with its polarity swapped: the heater is on while the node is high
 
 * onset tap 10 ns after each clock edge (edges at 50 ns + k x 500 ns)
 .subckt pulse_stub
@@ -10,25 +10,32 @@ Xpulse pulse_stub
 .ends
 Xcore core_stub
 
-* the same times with the polarity swapped
+* heater node low while on
+* Lower-half pulses start 2 ns after their tap and upper-half pulses end 2.5 ns after the next
+* one. Period 1 is 50 ns, period 2 has no pulse, period 3 ends at its own edge 2.5 ns after tap
+* 4, and period 4 runs on into the 100 ns lower-half pulse of period 5, so it is split at tap 5
+* plus 2 ns.
 Vvhv vhv 0 5
-Vheat heat 0 pwl(0 0 63n 0 63.1n 5 113n 5 113.1n 0
-+ 563n 0 563.1n 5 863n 5 863.1n 0
-+ 1562n 0 1562.1n 5 2070n 5 2070.1n 0 2100n 0)
+Vheat heat 0 pwl(0 0 61.95n 0 62.05n 5 111.95n 5 112.05n 0
++ 1262.45n 0 1262.55n 5 1562.45n 5 1562.55n 0
++ 1563.45n 0 1563.55n 5 2161.95n 5 2162.05n 0 2649.95n 0 2650.05n 5 2700n 5)
 Rheat heat 0 1k
+
+.csparam period=500n first_edge=50n
 
 .control
 set num_threads=1
-tran 0.1n 2.1u
+tran 0.1n 2.7u
 let first_period = 1
-let last_period = 4
+let last_period = 5
+let heater_delay = 2e-9
 .endc
 
 .include $ROOT/benches/duty_per_period.inc
 
 .control
 let k = 0
-while k lt 4
+while k lt 5
   let value = duty_pct[k]
   echo "duty $&k = $&value"
   let k = k + 1

@@ -12,11 +12,14 @@ Xcore core_stub
 
 Vvhv vhv 0 5
 
+.csparam period=500n first_edge=50n
+
 .control
 set num_threads=1
 tran 0.1n 2.1u
 let first_period = 1
 let last_period = 4
+let heater_delay = 2e-9
 .endc
 
 .include $ROOT/benches/duty_per_period.inc
