@@ -1,10 +1,11 @@
 * tauheat testbench harness: supplies, clock, reset, code, trim, co-simulated logic and the heater load
 
 * bench timing and defaults; a bench overrides them after this include
-* Edges 1 and 2 only release the reset synchroniser, so they come 50 ns apart ahead of edge 3.
-* Edge K from 3 on is at first_edge + (K - 1) x period, and edge 4 starts the first whole period
-* whose threshold is used.
-.param period=500n first_edge={150n - 2 * period}
+* Edges 1 to 3 release the reset synchroniser and start the blank count, and no threshold of their
+* periods is used, so they come 50 ns apart ahead of edge 4. Edge K from 4 on is at first_edge +
+* (K - 1) x period, and period 4 is the first whole one, whose integration gives the threshold of
+* period 5.
+.param period=500n first_edge={200n - 3 * period}
 .param t_release=2 t_reassert=1 gap=0 gap_edge=30 t_logic=1.5n
 .param trim=16 code_all=0
 .param search_code=255
@@ -17,9 +18,9 @@ Vhv vhv 0 {vhv}
 Vpgnd pgnd 0 0
 
 * clock through 50 ohm with 1 ns edges; gap=1 removes the rising edge number gap_edge
-Vclk clk_a 0 pulse(0 {vdd} {first_edge + 2 * period - 0.5n} 1n 1n {period / 2 - 1n} {period})
+Vclk clk_a 0 pulse(0 {vdd} {first_edge + 3 * period - 0.5n} 1n 1n {period / 2 - 1n} {period})
 Vearly clk_b clk_a pwl(0 0 49.5n 0 50.5n {vdd} 74.5n {vdd} 75.5n 0 99.5n 0 100.5n {vdd} 124.5n {vdd}
-+ 125.5n 0)
++ 125.5n 0 149.5n 0 150.5n {vdd} 174.5n {vdd} 175.5n 0)
 Vgap clk_src clk_b pwl(0 0
 + {first_edge + (gap_edge - 1) * period - 3n} 0
 + {first_edge + (gap_edge - 1) * period - 2n} {-vdd * gap}

@@ -9,12 +9,12 @@ from conftest import ROOT, values
 
 def test_each_edge_takes_its_code(run_case):
     codes = values(run_case("code_sources_check.sp"), "code")
-    assert codes == {3: 0, 4: 511, 5: 256, 6: 255, 7: 170, 8: 85}
+    assert codes == {4: 0, 5: 511, 6: 256, 7: 255, 8: 170, 9: 85}
 
 
 def test_codes_follow_the_period(run_case):
     codes = values(run_case("code_sources_check.sp", {"period=500n": "period=1u"}), "code")
-    assert codes == {3: 0, 4: 511, 5: 256, 6: 255, 7: 170, 8: 85}
+    assert codes == {4: 0, 5: 511, 6: 256, 7: 255, 8: 170, 9: 85}
 
 
 def test_committed_file_is_generated(tmp_path):

@@ -2,15 +2,15 @@
 
 .param vdd=1.8 period=500n first_edge=50n code_all=7
 .include $ROOT/benches/code_sources.spice
-.param code3=0 code4=511 code5=256 code6=255 code7=170 code8=85
+.param code4=0 code5=511 code6=256 code7=255 code8=170 code9=85
 .csparam period={period} first_edge={first_edge}
 
 .control
 set num_threads=1
-let tstop = first_edge + 8 * period
+let tstop = first_edge + 9 * period
 tran 1n $&tstop
-let edge = 3
-while edge le 8
+let edge = 4
+while edge le 9
   let sample_time = first_edge + (edge - 1) * period - 10e-9
   let value = 0
   let bit = 8
