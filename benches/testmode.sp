@@ -2,12 +2,12 @@
 
 .include $ROOT/benches/harness.spice
 
-* After the trim search the counter is armed eight times, 30 ns ahead of the edge of the period
-* whose pulse it counts: codes 0, 128, 384 and 511 with the tester clock on the period clock's
-* edges, then the same four half a tester cycle later. A pulse that ends at the next period's tap
-* is shifted out about 90 ns after that edge, so an upper-half code is held one period more before
-* the next arming. Code 0 after 511 is the hard case: the counter is armed while the last 511
-* pulse still runs into the first code 0 pulse, so it must take the second one.
+* After the trim search the counter is armed eight times, each 30 ns ahead of a clock edge: codes
+* 0, 128, 384 and 511 with the tester clock on the period clock's edges, then the same four half a
+* tester cycle later. A pulse that ends at the next period's tap is shifted out about 90 ns after
+* that edge, so an upper-half code is held one period more before the next arming. Code 0 after
+* 511 is the hard case: the counter is armed while the last 511 pulse still runs into the first
+* code 0 pulse, so it must take the second one.
 .param code8=0 code9=128 code10=384 code11=384 code12=511 code13=511 code14=0 code15=0
 + code16=128 code17=384 code18=384 code19=511 code20=511
 .func edge(k) {first_edge + (k - 1) * period}
