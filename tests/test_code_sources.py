@@ -9,7 +9,12 @@ from conftest import ROOT, values
 
 def test_each_edge_takes_its_code(run_case):
     codes = values(run_case("code_sources_check.sp"), "code")
-    assert codes == {1: 0, 2: 511, 3: 256, 4: 255, 5: 170, 6: 85}
+    assert codes == {4: 0, 5: 511, 6: 256, 7: 255, 8: 170, 9: 85}
+
+
+def test_codes_follow_the_period(run_case):
+    codes = values(run_case("code_sources_check.sp", {"period=500n": "period=1u"}), "code")
+    assert codes == {4: 0, 5: 511, 6: 256, 7: 255, 8: 170, 9: 85}
 
 
 def test_committed_file_is_generated(tmp_path):
