@@ -43,3 +43,50 @@ def test_missing_ramp_node_fails(run_case):
     output = run_case("cap_step_known.sp", {"Iramp vdd ramp": "Iramp vdd charge"})
     assert "Error: cap_step" in output
     assert not figures(output).keys() & {"c0_ff", "lsb_ff", "step_127_128_lsb"}
+
+
+CODES = [0, 1, 2, 3, 4, 31, 32, 63, 64, 127, 128, 254, 255]
+UNITS = ".param n0=1 n1=2 n2=4 n3=8 n4=16 n5=32 n6=64 n7=128"
+
+
+def ideal(units):
+    """Capacitance in fF of the ideal array of tests/cases/cap_step_codes.sp at each code."""
+    return {code: 200 + 20 * sum(units[bit] for bit in range(8) if code >> bit & 1)
+            for code in CODES}
+
+
+def run_codes(run_case, units, replace=None):
+    line = ".param " + " ".join(f"n{bit}={units[bit]}" for bit in range(8))
+    return figures(run_case("cap_step_codes.sp", {UNITS: line, **(replace or {})}))
+
+
+@pytest.mark.parametrize("units, worst", [
+    ([1, 2, 4, 8, 16, 32, 64.3, 128.9], "step_127_128_lsb"),
+    ([1, 2, 4, 8, 16, 32, 64.6, 128.9], "step_63_64_lsb"),
+])
+def test_steps_and_worst(run_case, units, worst):
+    result = run_codes(run_case, units)
+    c = ideal(units)
+    lsb = (c[255] - c[0]) / 255
+    deviations = {}
+    for code in CODES:
+        if code + 1 in c:
+            name = f"step_{code}_{code + 1}_lsb"
+            expected = (c[code + 1] - c[code]) / lsb
+            assert result[name] == pytest.approx(expected, abs=0.01), name
+            deviations[name] = abs(expected - 1)
+    assert max(deviations, key=deviations.get) == worst
+    assert result["step_dev_max_lsb"] == pytest.approx(deviations[worst], abs=0.01)
+    assert result["p_units"] == pytest.approx(200 / lsb, abs=0.02)
+
+
+def test_slot_too_short_fails(run_case):
+    output = run_case("cap_step_codes.sp", {"Iramp vdd ramp dc 10u": "Iramp vdd ramp dc 2u"})
+    assert "Error: cap_step" in output
+    assert not figures(output).keys() & {"lsb_ff", "step_dev_max_lsb", "step_0_1_lsb"}
+
+
+def test_missing_full_code_fails(run_case):
+    output = run_case("cap_step_codes.sp", {"let codes[12] = 255": "let codes[12] = 253"})
+    assert "Error: cap_step" in output
+    assert not figures(output).keys() & {"lsb_ff", "step_dev_max_lsb"}

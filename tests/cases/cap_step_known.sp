@@ -33,6 +33,10 @@ S7 b7 0 code_hi 0 sw
 set num_threads=1
 tran 0.1n 640n
 let iramp = 10e-6
+let codes = vector(4)
+let codes[1] = 127
+let codes[2] = 128
+let codes[3] = 255
 let release = vector(4)
 let release[0] = 10.1e-9
 let release[1] = 40.1e-9
