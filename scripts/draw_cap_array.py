@@ -23,14 +23,16 @@ ROWS, COLUMNS = 16, 16
 RING = 1
 
 # Every core column holds one group of 16 units with its own switch slice below, except the
-# shared column, which stacks bits 0 to 3 from the bottom and a dummy at the top. The order
-# is mirrored about the centre (the shared column mirrors bit 4). It was picked so that each
-# bit borders every higher bit about as much as all lower bits together do, because a border
-# between a grounded and a floating bottom plate moves the carry steps.
+# shared column, which stacks bits 0 to 3 from the bottom and a dummy at the top. The shared
+# column sits at the left edge and bit 4 mirrors it at the right edge. The other columns are
+# mirrored about the centre, and every bit below 7 is flanked by bit-7 columns, so that each
+# bit borders bit 7 about as much as all lower bits together do. A border between a grounded
+# and a floating bottom plate moves the carry steps unless it is balanced in this way.
 SHARED = "shared"
-COLUMN_BITS = [7, 7, 6, 6, 7, 5, SHARED, 7, 7, 4, 5, 7, 6, 6, 7, 7]
+COLUMN_BITS = [SHARED, 7, 7, 6, 6, 7, 7, 5, 5, 7, 7, 6, 6, 7, 7, 4]
 SHARED_ROWS = [0] + [1] * 2 + [2] * 4 + [3] * 8 + [None]
 SHARED_COLUMN = COLUMN_BITS.index(SHARED) + 1
+RIGHT_RAMP_ROWS = 10
 
 # The plate tab carries the via2 (or a dummy's via3) beside the capm. Magic wants 1.34 um from
 # a capm to any other metal3, which sets both pitches.
@@ -52,8 +54,9 @@ GATE_L = 0.15
 GATE_LINE_Y0 = DIFF_TOP - 6.2
 GATE_LINE_PITCH = 0.6
 
-# finger width of each bit's switch slice (spice/cap_array.spice), one finger each
-SLICE_WIDTH = {7: 1.76, 6: 1.76, 5: 1.76, 4: 1.76, 3: 0.88, 2: 0.44, 1: 0.42, 0: 0.42}
+# finger width and fingers of each bit's switch slice (spice/cap_array.spice)
+SLICES = {7: (0.88, 2), 6: (0.88, 2), 5: (0.88, 2), 4: (0.88, 2), 3: (0.88, 1), 2: (0.44, 1),
+          1: (0.42, 1), 0: (0.42, 1)}
 RESET = (5.0, 4)
 RESET_COLUMN = SHARED_COLUMN + 1
 
@@ -92,12 +95,14 @@ def site(row, column):
 def ramp_dummy(row, column):
     """Dummies tied to the ramp rather than to vss.
 
-    The dummies left of the core are on the ramp and those right of it on vss, so the two outer
-    columns of bit 7 see as much ramp as ground beside them. The shared column has a ramp dummy
-    at each end, because its four tracks (which pass under the lower one) and the borders of its
-    small groups load it to ground more than a full column is loaded.
+    The dummies left of the core are on the ramp, which offsets the extra load to ground of the
+    shared column's four tracks. Right of the core the lower ten dummies are on the ramp and the
+    rest on vss, so bit 4's column sees about as much ramp as ground beside it. The shared
+    column also has a ramp dummy at each end.
     """
-    return (column == 0 and 1 <= row <= ROWS) or (column == SHARED_COLUMN and row in (0, ROWS))
+    left = column == 0 and 1 <= row <= ROWS
+    right = column == COLUMNS + 1 and 1 <= row <= RIGHT_RAMP_ROWS
+    return left or right or (column == SHARED_COLUMN and row in (0, ROWS))
 
 
 def on_ramp(row, column):
@@ -161,7 +166,9 @@ def draw_array(d, bottoms):
             if bit is not None and bit_at(row + 1, column) == bit:
                 d.box("met3", x + TAB_LEFT, y + TAB_TOP, x + 0.2, y + PITCH_Y + TAB_BOTTOM)
 
-    # ramp mesh over the units, vss mesh over the dummies
+    # Ramp strips join the units along each row, and run up and down only through the ramp
+    # dummies, because every strip over a gap adds ramp load to the substrate. The dummies
+    # get the same mesh on vss.
     for row in range(total_rows):
         for column in range(total_columns):
             x, y = site(row, column)
@@ -172,10 +179,21 @@ def draw_array(d, bottoms):
                 there = on_ramp(row + up, column + right)
                 if here != there:
                     continue
+                spine = ramp_dummy(row, column) or ramp_dummy(row + up, column + right)
+                if here and up and not spine:
+                    continue
                 if right:
                     d.box("met4", x + UNIT, y + 1.0, x + PITCH_X, y + 2.0)
                 else:
                     d.box("met4", x + 1.0, y + UNIT, x + 2.0, y + PITCH_Y)
+
+    # The right column is split between ramp and vss, so a met4 strap outside it joins the top
+    # of the vss ring to its bottom-right corner.
+    x, _ = site(0, total_columns - 1)
+    _, y_top = site(total_rows - 1, 0)
+    d.box("met4", x + UNIT + 1.5, 1.0, x + UNIT + 2.5, y_top + 2.0)
+    for y_strap in (1.0, y_top + 1.0):
+        d.box("met4", x + UNIT, y_strap, x + UNIT + 2.5, y_strap + 1.0)
 
     # one track from the lowest unit of each group down to its switch
     for bit, column, lane, lowest in groups():
@@ -254,7 +272,7 @@ def draw_switches(d):
     for bit, column, lane, _ in groups():
         x, _ = site(0, column)
         x_device = x + lane - SD / 2 - (SD + GATE_L)
-        width, gate, drains = draw_nmos(d, x_device, SLICE_WIDTH[bit], 1)
+        width, gate, drains = draw_nmos(d, x_device, *SLICES[bit])
         bottoms[bit, column] = drains[0][1] - TRACK / 2
         gates.setdefault(bit, []).append(gate)
         edges += [x_device, x_device + width]
@@ -263,7 +281,7 @@ def draw_switches(d):
     x, _ = site(0, SHARED_COLUMN)
     left = x + LANE[0] - SD / 2 - (SD + GATE_L)
     right = x + LANE[3] - SD / 2 - (SD + GATE_L) + device_width(1)
-    d.box("nsdm", left - 0.125, DIFF_TOP - max(SLICE_WIDTH[bit] for bit in range(4)) - 0.125,
+    d.box("nsdm", left - 0.125, DIFF_TOP - max(SLICES[bit][0] for bit in range(4)) - 0.125,
           right + 0.125, DIFF_TOP + 0.125)
 
     # one gate line per bit, reached by a met1 riser from every slice

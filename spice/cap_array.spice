@@ -8,26 +8,27 @@ XMrst ramp ramp_rst vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4
 * bottom-plate switches
 * Bits 4 to 7 are split into slices of 16 units, one per layout column, each with its own
 * bottom-plate net, so no bottom-plate wire runs beside another bit's. 0.11 um per unit gives
-* R*C of about 0.15 ns per bit at tt, minimum width below bit 2.
+* R*C of about 0.15 ns per bit at tt, minimum width below bit 2. A slice's two fingers share
+* their drain, to keep the code-0 load small.
 XMsw0 bp0 en0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsw1 bp1 en1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsw2 bp2 en2 vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 nf=1 ad=0.1276 as=0.1276 pd=1.46 ps=1.46
 XMsw3 bp3 en3 vss vss sky130_fd_pr__nfet_01v8 w=0.88 l=0.15 nf=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
-XMsw4 bp4 en4 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-XMsw5_0 bp5_0 en5 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-XMsw5_1 bp5_1 en5 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-XMsw6_0 bp6_0 en6 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-XMsw6_1 bp6_1 en6 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-XMsw6_2 bp6_2 en6 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-XMsw6_3 bp6_3 en6 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-XMsw7_0 bp7_0 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-XMsw7_1 bp7_1 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-XMsw7_2 bp7_2 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-XMsw7_3 bp7_3 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-XMsw7_4 bp7_4 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-XMsw7_5 bp7_5 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-XMsw7_6 bp7_6 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
-XMsw7_7 bp7_7 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1
+XMsw4 bp4 en4 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
+XMsw5_0 bp5_0 en5 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
+XMsw5_1 bp5_1 en5 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
+XMsw6_0 bp6_0 en6 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
+XMsw6_1 bp6_1 en6 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
+XMsw6_2 bp6_2 en6 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
+XMsw6_3 bp6_3 en6 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
+XMsw7_0 bp7_0 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
+XMsw7_1 bp7_1 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
+XMsw7_2 bp7_2 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
+XMsw7_3 bp7_3 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
+XMsw7_4 bp7_4 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
+XMsw7_5 bp7_5 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
+XMsw7_6 bp7_6 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
+XMsw7_7 bp7_7 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
 
 * unit capacitors
 * 3 x 3 um is 19.96 fF at tt. c0 is the top plate (capm, met4) on the ramp, c1 the met3 bottom plate.
