@@ -2,7 +2,7 @@
 .param n7=128
 .model sw sw(vt=0.9 vh=0.1 ron=1 roff=1e12)
 
-* slot timing and codes as in benches/blocks/cap_array_tb.sp
+* four slots, at codes 0, 127, 128 and 255
 Vdd vdd 0 1.8
 Vrst rst 0 pwl(0 1.8 10n 1.8 10.1n 0 30n 0 30.1n 1.8 40n 1.8 40.1n 0
 + 190n 0 190.1n 1.8 200n 1.8 200.1n 0 350n 0 350.1n 1.8 360n 1.8 360.1n 0)
