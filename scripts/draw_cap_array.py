@@ -34,6 +34,11 @@ SHARED_ROWS = [0] + [1] * 2 + [2] * 4 + [3] * 8 + [None]
 SHARED_COLUMN = COLUMN_BITS.index(SHARED) + 1
 RIGHT_RAMP_ROWS = 10
 
+# Two units in the top dummy row load the ramp to vss, so that the code-0 delay stays about two
+# LSB behind the onset replica (spice/onset_ramp.spice) at every corner. They are MIM, like the
+# replica, so the two track over the cap corners.
+PEDESTAL = [(ROWS + 1, COLUMNS // 2), (ROWS + 1, COLUMNS // 2 + 1)]
+
 # The plate tab carries the via2 (or a dummy's via3) beside the capm. Magic wants 1.34 um from
 # a capm to any other metal3, which sets both pitches.
 TAB_LEFT = -0.44
@@ -106,7 +111,8 @@ def ramp_dummy(row, column):
 
 
 def on_ramp(row, column):
-    return bit_at(row, column) is not None or ramp_dummy(row, column)
+    """Whether the top plate of a site is on the ramp."""
+    return bit_at(row, column) is not None or ramp_dummy(row, column) or (row, column) in PEDESTAL
 
 
 def bit_at(row, column):
@@ -159,12 +165,17 @@ def draw_array(d, bottoms):
         for column in range(total_columns):
             x, y = site(row, column)
             bit = bit_at(row, column)
-            draw_unit(d, x, y, dummy=bit is None)
+            draw_unit(d, x, y, dummy=bit is None and (row, column) not in PEDESTAL)
 
             # Plates of a group are joined tab to tab in metal3. A met2 track down the column
             # would load every plate to the substrate along its whole length.
             if bit is not None and bit_at(row + 1, column) == bit:
                 d.box("met3", x + TAB_LEFT, y + TAB_TOP, x + 0.2, y + PITCH_Y + TAB_BOTTOM)
+
+            # The bottom plates of the ramp-load units reach vss through their neighbours in
+            # the dummy row, across metal3 links.
+            if (row, column) in PEDESTAL or (row, column + 1) in PEDESTAL:
+                d.box("met3", x + UNIT, y + 1.0, x + PITCH_X, y + 2.0)
 
     # Ramp strips join the units along each row, and run up and down only through the ramp
     # dummies, because every strip over a gap adds ramp load to the substrate. The dummies
@@ -179,7 +190,8 @@ def draw_array(d, bottoms):
                 there = on_ramp(row + up, column + right)
                 if here != there:
                     continue
-                spine = ramp_dummy(row, column) or ramp_dummy(row + up, column + right)
+                ends = ((row, column), (row + up, column + right))
+                spine = any(ramp_dummy(*end) or end in PEDESTAL for end in ends)
                 if here and up and not spine:
                     continue
                 if right:

@@ -30,6 +30,10 @@ XMsw7_5 bp7_5 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 a
 XMsw7_6 bp7_6 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
 XMsw7_7 bp7_7 en7 vss vss sky130_fd_pr__nfet_01v8 w=1.76 l=0.15 nf=2 ad=0.2552 as=0.5104 pd=2.34 ps=4.68
 
+* ramp load to vss, two units in the top dummy row
+XCp0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCp1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
 * unit capacitors
 * 3 x 3 um is 19.96 fF at tt. c0 is the top plate (capm, met4) on the ramp, c1 the met3 bottom plate.
 * Plate-to-substrate and wiring loads come from the extracted layout (scripts/draw_cap_array.py).

@@ -3,8 +3,8 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * One slot per code: ramp_rst is high for the first 10 ns while the code changes at 2 ns, then
-* Iramp charges the ramp until the next slot. Each slot is long enough for its code to reach
-* about 0.6 V.
+* Iramp charges the ramp until the next slot. Each slot lets the ramp pass 0.5 V even where
+* the capacitors are high.
 * codes  0  1  2  3   4  31  32  63  64 127 128 254  255
 * start  0 25 55 85 115 145 210 275 375 480 660 840 1170 ns, end 1505 ns
 Vrst rst_in 0 pwl(0n {vdd} 10n {vdd} 10.1n 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0 55n 0 55.1n {vdd}
