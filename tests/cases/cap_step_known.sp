@@ -2,7 +2,7 @@
 .param n7=128
 .model sw sw(vt=0.9 vh=0.1 ron=1 roff=1e12)
 
-* slot timing and codes as in benches/blocks/cap_array_tb.sp
+* four slots, at codes 0, 127, 128 and 255
 Vdd vdd 0 1.8
 Vrst rst 0 pwl(0 1.8 10n 1.8 10.1n 0 30n 0 30.1n 1.8 40n 1.8 40.1n 0
 + 190n 0 190.1n 1.8 200n 1.8 200.1n 0 350n 0 350.1n 1.8 360n 1.8 360.1n 0)
@@ -33,6 +33,10 @@ S7 b7 0 code_hi 0 sw
 set num_threads=1
 tran 0.1n 640n
 let iramp = 10e-6
+let codes = vector(4)
+let codes[1] = 127
+let codes[2] = 128
+let codes[3] = 255
 let release = vector(4)
 let release[0] = 10.1e-9
 let release[1] = 40.1e-9
