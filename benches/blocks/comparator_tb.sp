@@ -47,10 +47,10 @@ Ibias1 ibias1 0 5u
 Ibias2 ibias2 0 5u
 Ibias3 ibias3 0 5u
 Ibias4 ibias4 0 5u
-Xdut1 ramp1 vth1 out1 ibias1 vdd1 0 comparator
-Xdut2 ramp2 vth2 out2 ibias2 vdd 0 comparator
-Xdut3 ramp3 vth3 out3 ibias3 vdd 0 comparator
-Xdut4 ramp4 vth4 out4 ibias4 vdd 0 comparator
+Xdut1 ramp1 vth1 out1 ibias1 vdd1 0 rst1 comparator
+Xdut2 ramp2 vth2 out2 ibias2 vdd 0 rst2 comparator
+Xdut3 ramp3 vth3 out3 ibias3 vdd 0 rst3 comparator
+Xdut4 ramp4 vth4 out4 ibias4 vdd 0 rst4 comparator
 
 * flip-flop clock pin and wire on each output
 Xff1 out1 vdd vdd 0 0 vdd vdd q1 sky130_fd_sc_hd__dfrtp_1

@@ -41,10 +41,11 @@ Xb_one trim_hi vss vss vdd vdd one sky130_fd_sc_hd__buf_2
 Xb_zero trim_lo vss vss vdd vdd zero sky130_fd_sc_hd__buf_2
 
 * blocks under test, comparator bias node held near its diode level
-Xsrc ramp iref rr t0 t1 t2 t3 t4 ibias vdd vss ramp_source
+Xsrc ramp iref onset_hold rr t0 t1 t2 t3 t4 ibias ibias vdd vss ramp_source
 Xarr ramp rr en0 en1 en2 en3 en4 en5 en6 en7 vss cap_array
 Xref iref vth phase settle rst vdd vss period_ref
 Vibias ibias 0 1.0
+Vonset_hold onset_hold 0 0.4
 
 * current probes at trim 0, 15, 16 and 31, outputs held at 0.4 V
 Vout_ramp outr 0 0.4
@@ -52,10 +53,10 @@ Vout_ref outf 0 0.4
 Vout_r0 out0 0 0.4
 Vout_r15 out15 0 0.4
 Vout_r31 out31 0 0.4
-Xm16 outr outf run zero zero zero zero one ibias vdd vss ramp_source
-Xm0 out0 nc0 run zero zero zero zero zero ibias vdd vss ramp_source
-Xm15 out15 nc15 run one one one one zero ibias vdd vss ramp_source
-Xm31 out31 nc31 run one one one one one ibias vdd vss ramp_source
+Xm16 outr outf onset_hold run zero zero zero zero one ibias ibias vdd vss ramp_source
+Xm0 out0 nc0 onset_hold run zero zero zero zero zero ibias ibias vdd vss ramp_source
+Xm15 out15 nc15 onset_hold run one one one one zero ibias ibias vdd vss ramp_source
+Xm31 out31 nc31 onset_hold run one one one one one ibias ibias vdd vss ramp_source
 Cnc0 nc0 0 1p
 Cnc15 nc15 0 1p
 Cnc31 nc31 0 1p

@@ -22,8 +22,10 @@ Xbt4 t4_in vss vss vdd vdd t4 sky130_fd_sc_hd__buf_2
 Vramp ramp 0 0.4
 Vref ref 0 0.4
 Vib ib 0 1.0
+Vonset onset 0 0.4
+Vib_onset ib_onset 0 1.0
 
-Xsrc ramp ref rr t0 t1 t2 t3 t4 ib vdd vss ramp_source
+Xsrc ramp ref onset rr t0 t1 t2 t3 t4 ib ib_onset vdd vss ramp_source
 
 .control
 set num_threads=1
