@@ -3,13 +3,14 @@
 .include $ROOT/benches/harness.spice
 
 * one code a period from edge 8, after the trim search
-* Code 256 follows at edge 24, so the code 511 pulse ends at its own edge and not in a code 0 pulse.
-.param code8=0 code9=1 code10=2 code11=3 code12=4 code13=64 code14=192 code15=255 code16=256
-+ code17=320 code18=448 code19=507 code20=508 code21=509 code22=510 code23=511 code24=256
+* The upper-half codes come first, so the run ends with the lower-half pulse of edge 23 and needs
+* no edge 24. The 448 pulse runs on into the 64 pulse and is split at the tap of edge 16.
+.param code8=256 code9=320 code10=507 code11=508 code12=509 code13=510 code14=511 code15=448
++ code16=64 code17=192 code18=255 code19=0 code20=1 code21=2 code22=3 code23=4
 
 .control
 save v(heat) v(vhv) v(xcore.xpulse.onset)
-let tstop = first_edge + 23.1 * period
+let tstop = first_edge + 22.1 * period
 .endc
 
 .include $ROOT/benches/trim_search.inc
@@ -23,15 +24,15 @@ let last_period = 23
 
 .control
 let lsb_pct = 100 / 512
-let duty0_pct = duty_pct[0]
-let duty511_pct = duty_pct[15]
-let step_pct = abs(duty_pct[8] - duty_pct[7])
+let duty0_pct = duty_pct[11]
+let duty511_pct = duty_pct[6]
+let step_pct = abs(duty_pct[0] - duty_pct[10])
 
 * duty error at 64, 192, 320 and 448
-let error64 = abs(duty_pct[5] - 64 * lsb_pct)
-let error192 = abs(duty_pct[6] - 192 * lsb_pct)
-let error320 = abs(duty_pct[9] - 320 * lsb_pct)
-let error448 = abs(duty_pct[10] - 448 * lsb_pct)
+let error64 = abs(duty_pct[8] - 64 * lsb_pct)
+let error192 = abs(duty_pct[9] - 192 * lsb_pct)
+let error320 = abs(duty_pct[1] - 320 * lsb_pct)
+let error448 = abs(duty_pct[7] - 448 * lsb_pct)
 let duty_error_pct = error64
 if error192 gt duty_error_pct
   let duty_error_pct = error192
@@ -44,8 +45,8 @@ if error448 gt duty_error_pct
 end
 
 * steps at codes 0 to 4 and 507 to 511, in LSB
-let low_steps = (duty_pct[1,4] - duty_pct[0,3]) / lsb_pct
-let high_steps = (duty_pct[12,15] - duty_pct[11,14]) / lsb_pct
+let low_steps = (duty_pct[12,15] - duty_pct[11,14]) / lsb_pct
+let high_steps = (duty_pct[3,6] - duty_pct[2,5]) / lsb_pct
 let end_step_min_lsb = vecmin(low_steps)
 let end_step_max_lsb = vecmax(low_steps)
 if vecmin(high_steps) lt end_step_min_lsb

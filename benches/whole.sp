@@ -9,11 +9,11 @@
 .param code8=0 code9=0 code10=0 code11=0 code12=0 code13=0 code14=0 code15=0 code16=0 code17=0
 + code18=0 code19=0 code20=100 code21=300
 + code22=100 code23=300 code24=100 code25=255 code26=256 code27=255 code28=200 code29=200
-+ code30=200 code31=448 code32=448
++ code30=448 code31=200
 
 * Edge 28 is missing, so period 27 lasts two periods, period 28 has no onset tap and period 29
 * sees a threshold integrated over two periods. Periods 28 and 29 are left out of the error, and
-* the periods after them must be right again.
+* the periods after them must be right again. The run ends with the lower-half pulse of edge 31.
 .param gap=1 gap_edge=28
 
 .csparam code20={code20} code21={code21} code22={code22} code23={code23} code24={code24}
@@ -22,7 +22,7 @@
 
 .control
 save v(heat) v(vhv) v(xcore.xpulse.onset)
-let tstop = first_edge + 31.1 * period
+let tstop = first_edge + 30.6 * period
 .endc
 
 .include $ROOT/benches/trim_search.inc
