@@ -7,7 +7,9 @@
 * mid trim with no search.
 .param period=500n first_edge=50n ramp=500n fall=1u t_logic=1.5n
 .param vhv_up={100n} vdd_up={vhv_up + ramp + 200n} reset_off={vdd_up + ramp + 100n}
-.param vdd_down={first_edge + 7 * period + 150n} vdd_back={vdd_down + fall + 500n}
+* ramp_source takes about 5 us at ss_cold to pull its shared gate down from vdd after power-up,
+* so vdd is lost 19 periods in, after the pulses have settled.
+.param vdd_down={first_edge + 19 * period + 150n} vdd_back={vdd_down + fall + 500n}
 .param vhv_down={vdd_back + ramp + 100n} vhv_back={vhv_down + ramp + 200n}
 .param t_end={vhv_back + ramp + 100n}
 .csparam vhv_up={vhv_up} vdd_up={vdd_up} vdd_down={vdd_down} vdd_back={vdd_back}
