@@ -18,8 +18,8 @@ XMnb ibias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=1.45 as=1.74 
 XMpc pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * unit source W=1 L=8 at 0.1 uA, gm/Id about 11 at tt
-* Vth mismatch is the kit's only mismatch term for these devices, so 80 um2 in the reference
-* branch keeps the ratio sigma near 0.8%. Every unit hangs from the one gate pbias.
+* Vth mismatch is the kit's only mismatch term for these devices (5.9 mV um), so the 80 um2
+* of the reference branch is sized for a ratio sigma under 1%. Every unit hangs from pbias.
 
 * pmos diode, ten units
 XMpd sd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
