@@ -57,7 +57,9 @@ Xnor_sense early park vss vss vdd vdd sense sky130_fd_sc_hd__nor2_1
 * about 125 kohm and 100 fF
 XRdelay early slow vss sky130_fd_pr__res_high_po w=0.35 l=128
 XCdelay slow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XMclear slow sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cleared as soon as ramp_rst falls, since a release can be shorter than 1 ns
+Xinv_clear early vss vss vdd vdd clear sky130_fd_sc_hd__inv_1
+XMclear slow clear vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xand_zero early slow vss vss vdd vdd zero sky130_fd_sc_hd__and2_1
 
 .ends
