@@ -4,7 +4,7 @@ RTL := rtl/tauheat_ctrl.sv rtl/tauheat_count.sv
 COSIM := benches/cosim/tauheat_logic.sv
 CONFIG := signoff/tauheat.toml
 
-.PHONY: all rtl tables main test signoff pending blocks clean
+.PHONY: all rtl tables main test signoff pending blocks clean crossings
 
 all: rtl
 
@@ -42,3 +42,11 @@ pending:
 
 clean:
 	rm -rf build
+
+# block benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := tt,ss_cold,ss_hot,ff_hot,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_rc_low,ff_hot_rc_high
+crossings: rtl layout
+	for bench in pulse reset source comparator ramp output output_supply; do \
+	  signoff sim benches/crossings/crossings.toml $$bench --corner $(CROSSINGS) -j 1 \
+	    --out build/crossings/$$bench || exit 1; \
+	done

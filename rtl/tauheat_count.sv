@@ -49,6 +49,7 @@ module tauheat_count (
     wire rose     = rise_sync[2] ^ rise_sync[1];
     wire fell     = fall_sync[2] ^ fall_sync[1];
     wire level_on = rise_sync[1] ^ fall_sync[1];
+    wire was_on   = rise_sync[2] ^ fall_sync[2];
     wire enabled  = enable_sync[1];
 
     // measurement sequence
@@ -74,9 +75,11 @@ module tauheat_count (
                     if (enabled) state <= ARMED;
                 end
 
-                // a pulse shorter than one cycle rises and falls in the same cycle
+                // Both edges in one cycle are a pulse shorter than a cycle when the heater was off,
+                // and a gap shorter than a cycle when it was on. After a gap the next pulse has
+                // begun (the gap before code 511 at ss_cold is under 3 ns).
                 ARMED: begin
-                    if (rose && fell) begin
+                    if (rose && fell && !was_on) begin
                         shift <= 8'd0;
                         state <= SHIFTING;
                     end else if (rose) begin

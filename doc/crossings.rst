@@ -1,0 +1,113 @@
+Block benches at the crossings
+==============================
+
+The sign-off corners are tt, ss_cold, ss_hot and ff_hot. Each block's shortest bench was also
+run once, outside CI, at the crossings that the specification's ranges allow. The corners are
+defined in ``benches/crossings/crossings.toml`` and the runs are ``signoff sim
+benches/crossings/crossings.toml BENCH --corner LIST -j 1`` on the tree of the commit that adds
+this page (cap_array from its extraction, every other block from its schematic). ``make
+crossings`` repeats them.
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - vdd (V)
+     - vhv (V)
+     - Temperature (C)
+     - res, cap
+   * - ff_hot_low
+     - ff
+     - 1.62
+     - 4.5
+     - 85
+     - low
+   * - sf_cold
+     - sf
+     - 1.62
+     - 5.5
+     - -20
+     - nominal
+   * - fs_cold
+     - fs
+     - 1.62
+     - 5.5
+     - -20
+     - nominal
+   * - sf_hot
+     - sf
+     - 1.98
+     - 4.5
+     - 85
+     - nominal
+   * - fs_hot
+     - fs
+     - 1.98
+     - 4.5
+     - 85
+     - nominal
+   * - ss_cold_rc_low
+     - ss
+     - 1.62
+     - 5.5
+     - -20
+     - low
+   * - ff_hot_rc_high
+     - ff
+     - 1.98
+     - 5.5
+     - 85
+     - high
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Bench (block)
+     - Range over the seven crossings and the four sign-off corners
+     - Verdict
+   * - pulse (pulse_former)
+     - settle starts 2.51 to 5.26 ns after the clock and lasts 1.94 to 4.12 ns (both widest
+       at sf_cold); pulse edges follow their triggers within 0.34 to 0.90 ns; no extra settle
+       or pwm pulse at any corner, the falling clock edge included
+     - works everywhere
+   * - reset (cap_array, period_ref)
+     - ramp reset 2.54 to 4.74 ns, reference discharge from 0.7 V to 0.2 mV 1.45 to 3.56 ns
+       (slowest at ss_hot)
+     - works; at ss_hot the discharge outlasts the 2.27 ns settle pulse, which leaves about
+       0.6% of vth on the fresh reference every period. It is the same every period, so the trim
+       absorbs it (pwm at ss_hot meets every row).
+   * - source (ramp_source)
+     - I_ramp at trim 16 5.76 to 10.51 uA, I_ramp/I_ref 7.93 to 8.06, trim steps 0.86 to 1.60%
+       of the current, monotonic at every corner
+     - works; the compliance figure spans outputs from 0 to 0.9 V, beyond the ramp's own range
+       (0 to vth + 0.15 V), and reads 0.7 to 98.6%. It is not a row, and the ramp's linearity
+       is judged by the pwm bench at the sign-off corners.
+   * - comparator
+     - power 18 to 30 uW; delay at 1 mV/ns from -0.6 to 8.4 ns
+     - not trusted: the bench releases its ramps 10 ns after the start, while the comparator
+       closes its offset store only about 8 ns into a reset, so the offset is not stored before
+       the first decision (hence a negative delay at ff_hot). Listed in signoff/pending.
+   * - ramp (ramp_source, cap_array, period_ref)
+     - vth 0.23 to 0.61 V, within 0.13% from one period to the next
+     - works everywhere
+   * - output (level_shifter, heater_switch)
+     - heater node on 0.026 to 0.035 V, R_on 3.6 to 5.5 ohm, delays 0.87 to 1.71 ns
+     - works everywhere, sf_cold included
+   * - output_supply (level_shifter, heater_switch)
+     - heater off below vdd 0.49 to 0.97 V when vdd falls in 1 us; at most 0.07% of the on
+       current with vdd absent
+     - works; the turn-off vdd depends on how fast vdd falls (see signoff/pending)
+
+Power-up of the ramp source
+---------------------------
+
+The shared gate of the ramp and reference sources carries about 1000 um2 of gate, which
+the 0.7 uA diode current at ss_cold has to pull down from vdd after power-up. In a transient
+of ramp_source alone with vdd rising in 0.5 us at ss_cold, I_ramp reached 90% of its final value
+4.8 us after vdd was up. The supply bench therefore loses vdd 19 periods in. Reset should be held
+for at least 5 us after vdd is up (signoff/pending).
