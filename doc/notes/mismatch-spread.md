@@ -26,6 +26,15 @@ do not line up with the rail samples, so it is the smaller part.
 
 The seed of a standalone deck does not reproduce the draw of the same sample in the whole core,
 because the mismatch draws follow the order of the instances, so only the spreads compare.
-The fix is a matter for the corner and mismatch work: a much larger comparator input pair
-and mirror, and ramp_source mirrors in strong inversion on one gate. The row stays on the
-pending list with its figure.
+## Fix
+
+ramp_source now hangs every source (diode, I_ref, the onset copy, the ramp units and the trim
+units) from one gate, each unit W=1 L=8 in moderate to strong inversion, and steers unused trim
+units into a dump cascode instead of switching them off. The comparator stores its offset
+while ramp_rst is high: the ramp-side gate is parked on vth and a hold device takes the current
+that cancels the offset of the pair and the mirror. Over 20 samples at tt the matching bench
+gives a current-ratio sigma of 0.62% and an offset sigma of 1.21 mV at 0.22 V and 1.19 mV at
+0.4 V (rows ramp_ratio_sigma, offset_low_sigma and offset_mid_sigma). The mismatch bench then
+found trim codes 16 to 20 with no sample on a rail, and a duty sigma at code 128 of 0.086%
+(`signoff sim signoff/tauheat.toml mismatch --corner tt` on commit 3a5e0da, schematic with the
+extracted array). The README names the sign-off run of the final figure.
