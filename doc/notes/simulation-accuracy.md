@@ -44,3 +44,26 @@ signoff/tauheat.toml whole --corner tt` from a clone of commit ee89c08 with the 
 the chosen setting it read 0.98073% (481 s of wall time, ten runs sharing the cores), and at
 reltol=1e-5 with KLU 0.98041% (1095 s). The duty of every one of its 15 measured periods moved
 by 0.0042% of the period or less. The whole bench has not been compared at ss_cold.
+
+## Check on the final design
+
+After the corner and mismatch work (one-gate ramp source, offset-storing comparator, onset
+replica, extracted array) the pwm bench was run again at reltol=1e-5 with the Sparse solver and
+no xtrtol, from a clone of commit e004aa3 with only the `[spice]` table changed, against the
+chosen setting in run C3 of the README.
+
+| figure at tt | chosen setting (C3) | reltol 1e-5 | difference |
+| --- | --- | --- | --- |
+| duty at code 0 (%) | 0.9016 | 0.8992 | 0.0024% of the period |
+| duty at code 511 (%) | 99.2428 | 99.251 | 0.0082% |
+| step 255 to 256 (%) | 0.226 | 0.212 | 0.014% |
+| duty error (%) | 1.0452 | 1.0444 | 0.0008% |
+| end steps (LSB) | 1.000 to 1.129 | 1.021 to 1.106 | 0.023 LSB |
+
+The trim code was 18 in both. At ss_cold the same reltol=1e-5 run never saw the onset rise in
+any period (the trim search found no onset from period 5 on and the bench stopped with an
+error), while the chosen setting gives every figure there (run C3). The cause has not been
+found: it may be the replica comparator's first offset store after the operating point, which
+could settle differently at the tighter setting, or the Sparse solver. Until it is found the
+accuracy of the ss_cold figures is not shown on the final design, and signoff/pending lists it.
+The whole bench was not compared at ss_cold.
