@@ -2,9 +2,9 @@
 .subckt onset_ramp ionset onset_rst vss
 
 * A copy of I_ref charges this node from the ramp release, so it reaches vth after
-* (C_onset / C_ref) * T, the same law as the main ramp's code-0 delay p * T / 512. One unit plus
-* the comparator gate and the switch drain is about 1.2 units, which puts the onset about two
-* LSB ahead of the main ramp's crossing at code 0 at every corner.
+* (C_onset / C_ref) * T, the same law as the main ramp's code-0 delay p * T / 512. One unit,
+* with the comparator gate and the switch drain, keeps the onset a few ns ahead of the main
+* ramp's code-0 crossing at every corner, so code 0 still gives a whole pulse.
 XC0 ionset vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * reset from settle to the release, and again from the onset to the next settle

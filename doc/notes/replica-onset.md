@@ -25,7 +25,7 @@ settle pulse to the ramp release. A copy of I_ref charges it from the release, a
 comparator of the same design compares it with vth. Because vth = I_ref·T/C_ref, the replica
 crosses after (C_onset/C_ref)·T plus one comparator delay, the same law as the main ramp's
 D(0) = (p/512)·T plus one comparator delay. With one unit plus the comparator gate and the
-reset switch, the onset comes about 3 to 5 ns ahead of the code-0 crossing. vth goes on the
+reset switch, the onset comes a few ns ahead of the code-0 crossing. vth goes on the
 comparator's diode side, so the comparator's output falls at the replica's crossing and the
 pulse former inverts it. The replica is reset again from its crossing to the next settle
 pulse, so it never runs into vdd.
@@ -52,3 +52,8 @@ The run time fell as well. At tt the pwm bench took 44,509 time points with the 
 and 25 cells, against 52,923 for the rippling line (the same run.sp with the old pulse former,
 commit bb8e863, schematic array), and 200 s against 288 s of wall time with the replica and the
 shorter line (extracted array, runs sharing the cores).
+
+The comparator was then replaced by one that stores its offset during the reset (see the note on
+the mismatch spread), and both comparators use it. In run C3 of the README (extracted array,
+schematic elsewhere) the duty at code 0 is 0.68 to 1.18% over the four corners and every end
+step is 1.00 to 1.13 LSB.
