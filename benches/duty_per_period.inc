@@ -1,7 +1,7 @@
 * heater duty of each period, for the bench that includes this file after its main transient
 *
 * The bench sets first_period and last_period (clock edge numbers), and heater_delay, the time
-* from an onset tap to the heater's falling edge when a lower-half pulse starts there (the trim
+* from an onset to the heater's falling edge when a lower-half pulse starts there (the trim
 * search measures it). Each pulse is measured between its own edges through vhv/2 and belongs to
 * the period of the tap before its falling edge, so an upper-half pulse keeps its tail past the
 * next tap. duty_pct[k] is the on time of period first_period + k over one clock period. The last
@@ -22,7 +22,7 @@ if (heater_delay le 0) or (heater_delay gt period / 10)
   let measure_failed = 1
 end
 
-* onset tap of the first period, the same offset for every period
+* onset of the first period, the same offset for every period
 let edge_first = first_edge + (first_period - 1) * period
 let onset_first = -1
 meas tran onset_first when v(xcore.xpulse.onset)=0.9 rise=1 from=$&edge_first

@@ -18,7 +18,7 @@ let last_period = 9
 .include $ROOT/benches/duty_per_period.inc
 
 .control
-* two whole periods from the first unblanked onset tap, one on each reference capacitor
+* two whole periods from the first unblanked onset, one on each reference capacitor
 let window_start = edge_first + onset_offset
 let window_stop = window_start + 2 * period
 let supply_power = -v(vdd) * i(vdd) - v(vhv) * i(vhv)

@@ -9,7 +9,7 @@
 * cannot be reset. The bench sets tstop and its own saves (the heater node and vhv among them)
 * before this file.
 *
-* Period 7 follows another lower-half period, so its heater pulse starts cleanly at the onset tap,
+* Period 7 follows another lower-half period, so its heater pulse starts cleanly at the onset,
 * and heater_delay, the time from that tap to the heater's falling edge, is taken there.
 
 .control

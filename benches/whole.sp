@@ -11,7 +11,7 @@
 + code22=100 code23=300 code24=100 code25=255 code26=256 code27=255 code28=200 code29=200
 + code30=448 code31=200
 
-* Edge 28 is missing, so period 27 lasts two periods, period 28 has no onset tap and period 29
+* Edge 28 is missing, so period 27 lasts two periods, period 28 has no onset and period 29
 * sees a threshold integrated over two periods. Periods 28 and 29 are left out of the error, and
 * the periods after them must be right again. The run ends with the lower-half pulse of edge 31.
 .param gap=1 gap_edge=28

@@ -44,7 +44,7 @@ XF done vdd settle_n vss vss vdd vdd crossed sky130_fd_sc_hd__dfrtp_1
 XL onset vdd settle_n vss vss vdd vdd led sky130_fd_sc_hd__dfrtp_1
 
 * invert and blank taken at the onset
-* An inverted pulse runs on to the next onset, so both are held from tap to tap and a change of
+* An inverted pulse runs on to the next onset, so both are held from onset to onset and a change of
 * invert or blank at the clock edge cannot cut or stretch the pulse in flight.
 XI onset invert rst_n vss vss vdd vdd invert_held sky130_fd_sc_hd__dfrtp_1
 XB onset blank rst_n vss vss vdd vdd blank_held sky130_fd_sc_hd__dfstp_1
