@@ -5,7 +5,7 @@
 The first drawing of cap_array placed the units in concentric common-centroid rings and ran
 each bit's bottom-plate tracks in metal2 under other bits' units to per-bit buses. On its
 extraction (`signoff sim signoff/cap_array.toml steps` on commit 465ca15, extracted layout, tt),
-the step from 63 to 64 was 1.91 LSB, and 31 to 32 was estimated at 1.6 to 1.7 LSB. In the whole
+the step from 63 to 64 was 1.91 LSB, and 31 to 32 was 1.53 to 1.71 LSB over tt, ss_cold and ff_hot. In the whole
 circuit the steps from 0 to 1 and from 510 to 511 read 1.30 to 1.44 LSB, against 1.00 to
 1.08 LSB for the next steps (pwm bench on commit 49b5a2f, tt, ss_cold and ff_hot).
 
