@@ -2,7 +2,8 @@
 *
 * The bench sets first_period and last_period (clock edge numbers), and heater_delay, the time
 * from an onset to the heater's falling edge when a lower-half pulse starts there (the trim
-* search measures it). Each pulse is measured between its own edges through vhv/2 and belongs to
+* search measures it). A circuit that gives no lower-half pulse still gets its duty measured, and
+* the split below then falls on the onset itself. Each pulse is measured between its own edges through vhv/2 and belongs to
 * the period of the tap before its falling edge, so an upper-half pulse keeps its tail past the
 * next tap. duty_pct[k] is the on time of period first_period + k over one clock period. The last
 * period may end with the data, as long as its pulse does.
@@ -18,8 +19,8 @@ let heat_margin = heat_half / 10
 let merge_margin = 2e-9
 let measure_failed = 0
 if (heater_delay le 0) or (heater_delay gt period / 10)
-  echo "Error: no turn-on delay of the heater"
-  let measure_failed = 1
+  echo "no turn-on delay of the heater from the trim search, so joined pulses are split at the onset"
+  let heater_delay = 0
 end
 
 * onset of the first period, the same offset for every period

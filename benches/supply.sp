@@ -12,6 +12,7 @@
 .param vdd_down={first_edge + 19 * period + 150n} vdd_back={vdd_down + fall + 500n}
 .param vhv_down={vdd_back + ramp + 100n} vhv_back={vhv_down + ramp + 200n}
 .param t_end={vhv_back + ramp + 100n}
+.csparam period={period} first_edge={first_edge} reset_off={reset_off}
 .csparam vhv_up={vhv_up} vdd_up={vdd_up} vdd_down={vdd_down} vdd_back={vdd_back}
 .csparam vhv_down={vhv_down} vhv_back={vhv_back} ramp={ramp} t_end={t_end} print_step=1n
 
@@ -85,6 +86,20 @@ set num_threads=1
 save v(vdd) v(vhv) v(heat) i(vheater)
 tran $&print_step $&t_end
 
+* every period after power-up and blank must turn the heater off at its onset
+* At code 511 the heater is off only from the onset to the crossing, a few ns a period. A replica
+* comparator that never stored its offset keeps the heater on through the period instead.
+let gap_first = floor((reset_off - first_edge) / period) + 3
+let gap_last = floor((vdd_down - first_edge) / period)
+let gap_from = first_edge + (gap_first - 0.5) * period
+let gap_to = first_edge + gap_last * period + period / 4
+let points = length(time)
+let heat_high = v(heat) gt (v(vhv) / 2)
+let turned_off = heat_high[1, points - 1] * (1 - heat_high[0, points - 2])
+let in_window = (time[1, points - 1] gt gap_from) * (time[1, points - 1] lt gap_to)
+let gaps = mean(turned_off * in_window) * (points - 1)
+let powerup_lost_periods = gap_last - gap_first + 1 - gaps
+
 * the heater must be on when vdd goes, and the vdd at which it turns off
 meas tran heater_on_a find i(vheater) at=$&vdd_down
 let heater_on_ma = 1e3 * heater_on_a
@@ -116,6 +131,7 @@ let vdd_lost_ua = vecmax(off_ua * (window_end ge vdd_down) * (window_end le vdd_
 
 * vhv must come up cleanly with vdd present
 let vdd_first_ua = vecmax(heater_ua * (window_end ge vhv_back) * (window_end le vhv_back + ramp))
+let powerup_lost_periods = {$transient}.powerup_lost_periods
 if heater_on_ma lt 5
   echo "Error: the heater is not on when vdd is lost"
   let heater_off_ua = 1e6
@@ -128,6 +144,7 @@ echo "vdd_lost_ua = $&vdd_lost_ua"
 echo "vdd_first_ua = $&vdd_first_ua"
 echo "off_peak_ua = $&off_peak_ua"
 echo "heater_off_ua = $&heater_off_ua"
+echo "powerup_lost_periods = $&powerup_lost_periods"
 .endc
 
 .end

@@ -10,7 +10,8 @@
 * before this file.
 *
 * Period 7 follows another lower-half period, so its heater pulse starts cleanly at the onset,
-* and heater_delay, the time from that tap to the heater's falling edge, is taken there.
+* and heater_delay, the time from that tap to the heater's falling edge, is taken there. A period 7
+* that crosses before its onset has no pulse, and heater_delay is then left negative.
 
 .control
 set num_threads=1
@@ -70,7 +71,11 @@ while stage lt 3
     echo "trim_code = $&trim_code"
     let heat_half = mean(v(vhv)) / 2
     let heater_on = -1
-    meas tran heater_on when v(heat)=$&heat_half fall=1 from=$&onset to=$&cross
+    if cross gt onset
+      meas tran heater_on when v(heat)=$&heat_half fall=1 from=$&onset to=$&cross
+    else
+      echo "trim search: period 7 crossed before its onset and has no heater pulse"
+    end
     let heater_delay = heater_on - onset
     let heater_delay_ns = 1e9 * heater_delay
     echo "heater_delay_ns = $&heater_delay_ns"

@@ -35,7 +35,10 @@ Xi_settle settle_n vss vss vdd vdd settle sky130_fd_sc_hd__inv_2
 * onset from the replica ramp's comparator, a node of its own so that the benches can measure it
 Xb_onset onset_cmp vss vss vdd vdd onset sky130_fd_sc_hd__buf_2
 * the replica is reset from settle to the release and from its crossing to the next settle
-Xo_onset settle led vss vss vdd vdd onset_rst sky130_fd_sc_hd__or2_1
+* Held in reset through blank too, because its comparator stores its offset only in a reset longer
+* than about 8 ns. At power-up the store starts empty, the output sits high, no onset edge comes to
+* set led, and settle alone is too short to ever fill it.
+Xo_onset settle led blank vss vss vdd vdd onset_rst sky130_fd_sc_hd__or3_1
 
 * crossing flag and onset flag, both cleared by settle
 * Done clocks the flag, so only its first rising edge after the release counts and a level that

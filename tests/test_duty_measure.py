@@ -52,3 +52,10 @@ def test_missing_onset_tap_fails(run_case):
                                          "Ronset onset 0": "Ronset onset_moved 0"})
     assert "Error" in output
     assert duties(output, 3) == [-1, -1, -1]
+
+
+def test_no_lower_half_pulse_is_still_measured(run_case):
+    output = run_case("duty_no_lower.sp")
+    assert "Error" not in output
+    assert "split at the onset" in output
+    assert duties(output, 3) == pytest.approx([0.0, 97.6, 100.2], abs=0.01)
