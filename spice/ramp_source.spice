@@ -7,9 +7,12 @@ XR1 vdd nbias vss sky130_fd_pr__res_high_po w=0.35 l=1186
 * 0.5 uA per W=1 L=2 finger
 XMnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
-* nmos mirror: pmos diode 1 uA, cascode bias 0.5 uA, comparator bias 5 uA
+* nmos mirror: pmos diode 4 uA in four copies of XMnd, cascode bias 0.5 uA, comparator bias 5 uA
 * Their mismatch moves every pmos output together, so it leaves the current ratio alone.
-XMnp pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMnp1 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMnp2 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMnp3 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMnp4 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 XMnc pcasc nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnb ibias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
 * onset comparator bias 5 uA
@@ -23,9 +26,19 @@ XMpc pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0
 * Vth mismatch is the kit's only mismatch term for these devices (5.9 mV um), so the 80 um2
 * of the reference branch is sized for a ratio sigma under 1%. Every unit hangs from pbias.
 
-* pmos diode, ten units
-XMpd sd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
-XMpdc pbias pcasc sd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* pmos diode, forty units
+* Four times the reference branch at the same current a unit, so pbias sits where a ten-unit
+* diode put it but settles four times faster after power-up (pbias carries about 1300 um2 of
+* gate). The copies are drawn exactly like the reference branch, because the kit's corner shift
+* of Vth depends on the drawn W: one W=40 device moved every output by 3% at ss_cold.
+XMpd1 sd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+XMpd2 sd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+XMpd3 sd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+XMpd4 sd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
+XMpdc1 pbias pcasc sd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpdc2 pbias pcasc sd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpdc3 pbias pcasc sd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMpdc4 pbias pcasc sd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reference current, ten units
 XMpr sr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
@@ -71,6 +84,18 @@ XMnx vss ramp_rst isum vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 * holds isum near 1.25 V when no reset comes, so the ramp sources stay saturated. Letting them
 * fall out kicks the shared gate by several mV, and I_ref with it, for about 100 ns.
 XMpcl vss pcasc isum vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* start-up
+* pbias comes up with vdd, and the diode alone needs a few us to pull it down. XMkick sinks
+* about 20 uA while the sense copy carries less than XMsense_n, which is 35 to 45% of its
+* working current at the sign-off corners. In operation sense sits at vdd and kick at vss.
+* L=2 rather than 8, so that the channel charge it draws from sense as pbias falls is small
+XMsense_p sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long and narrow for a sink of about 0.2 uA at tt
+XMsense_n sense nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinv_sense sense vss vss vdd vdd kick sky130_fd_sc_hd__inv_1
+* pulls pbias from vdd in about 0.1 us, slow enough that the sense catches up near the working level
+XMkick pbias kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * control inverters
 Xinv_rst ramp_rst vss vss vdd vdd ramp_rst_n sky130_fd_sc_hd__inv_1
