@@ -25,11 +25,13 @@ Vref iref 0 pwl(0 0 {t_on} 0 {t_on + rise} 0.4)
 Vonset ionset 0 pwl(0 0 {t_on} 0 {t_on + rise} 0.4)
 
 * comparator bias loads
-* the lvt diode of each comparator and the gates of its tail and second stage
+* each comparator's lvt diode and the gates of its tail and second stage
 XMbias ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMmirror vss ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=3 ad=0.87 as=1.16 pd=7.74 ps=10.32
+XMtail vss ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMstage vss ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbias_onset ibias_onset ibias_onset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMmirror_onset vss ibias_onset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 nf=3 ad=0.87 as=1.16 pd=7.74 ps=10.32
+XMtail_onset vss ibias_onset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMstage_onset vss ibias_onset vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 Xsource iramp iref ionset rr t0 t1 t2 t3 t4 ibias ibias_onset vdd vss ramp_source
 
