@@ -27,10 +27,10 @@ XMpc pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0
 * of the reference branch is sized for a ratio sigma under 1%. Every unit hangs from pbias.
 
 * pmos diode, forty units
-* Four times the reference branch at the same current a unit, so pbias sits where a ten-unit
-* diode put it but settles four times faster after power-up (pbias carries about 1300 um2 of
-* gate). The copies are drawn exactly like the reference branch, because the kit's corner shift
-* of Vth depends on the drawn W: one W=40 device moved every output by 3% at ss_cold.
+* Four copies of the reference branch at the same current a unit, so pbias sits where a
+* ten-unit diode put it. The gain in gm lets pbias (about 1250 um2 of gate) settle in 0.15 us
+* rather than 0.5 us at ss_cold. The kit's corner shift of Vth depends on the drawn W, and
+* one W=40 device moved every output by 3% at ss_cold, so the copies are drawn separately.
 XMpd1 sd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
 XMpd2 sd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
 XMpd3 sd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
@@ -87,8 +87,9 @@ XMpcl vss pcasc isum vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 
 * start-up
 * pbias comes up with vdd, and the diode alone needs a few us to pull it down. XMkick sinks
-* about 20 uA while the sense copy carries less than XMsense_n, which is 35 to 45% of its
-* working current at the sign-off corners. In operation sense sits at vdd and kick at vss.
+* about 20 uA at ss_cold while the sense copy carries less than XMsense_n, that is below 35 to
+* 45% of its working current at the sign-off corners. In operation sense sits at vdd and kick
+* at vss.
 * L=2 rather than 8, so that the channel charge it draws from sense as pbias falls is small
 XMsense_p sense pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long and narrow for a sink of about 0.2 uA at tt
