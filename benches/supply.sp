@@ -6,13 +6,13 @@
 * stage's own supply testbench. The current does not depend on the trim, so the bench runs at
 * mid trim with no search.
 .param period=500n first_edge=50n ramp=500n fall=1u t_logic=1.5n
-.param vhv_up={100n} vdd_up={vhv_up + ramp + 200n} reset_off={vdd_up + ramp + 100n}
-* ramp_source takes about 5 us at ss_cold to pull its shared gate down from vdd after power-up,
-* so vdd is lost 19 periods in, after the pulses have settled.
-.param vdd_down={first_edge + 19 * period + 150n} vdd_back={vdd_down + fall + 500n}
+* Reset is held 1 us after vdd is up, the hold that ramp_source needs to settle. The logic then
+* takes two edges to leave reset and blanks two periods, and vdd is lost after four live periods.
+.param vhv_up={100n} vdd_up={vhv_up + ramp + 200n} reset_off={vdd_up + ramp + 1u}
+.param vdd_down={first_edge + 12 * period + 150n} vdd_back={vdd_down + fall + 500n}
 .param vhv_down={vdd_back + ramp + 100n} vhv_back={vhv_down + ramp + 200n}
 .param t_end={vhv_back + ramp + 100n}
-.csparam period={period} first_edge={first_edge} reset_off={reset_off}
+.csparam period={period} first_edge={first_edge} reset_off={reset_off} vdd_half={vdd / 2}
 .csparam vhv_up={vhv_up} vdd_up={vdd_up} vdd_down={vdd_down} vdd_back={vdd_back}
 .csparam vhv_down={vhv_down} vhv_back={vhv_back} ramp={ramp} t_end={t_end} print_step=1n
 
@@ -83,13 +83,15 @@ Cline heat vhv 0.75p
 
 .control
 set num_threads=1
-save v(vdd) v(vhv) v(heat) i(vheater)
+save v(vdd) v(vhv) v(heat) i(vheater) v(xcore.blank)
 tran $&print_step $&t_end
 
-* every period after power-up and blank must turn the heater off at its onset
+* every period after blank must turn the heater off at its onset
 * At code 511 the heater is off only from the onset to the crossing, a few ns a period. A replica
-* comparator that never stored its offset keeps the heater on through the period instead.
-let gap_first = floor((reset_off - first_edge) / period) + 3
+* comparator that never stored its offset keeps the heater on through the period instead. The
+* first period after blank is left out, because the heater is still off from blank at its onset.
+meas tran blank_end when v(xcore.blank)=$&vdd_half fall=1 from=$&reset_off
+let gap_first = floor((blank_end - first_edge) / period) + 1
 let gap_last = floor((vdd_down - first_edge) / period)
 let gap_from = first_edge + (gap_first - 0.5) * period
 let gap_to = first_edge + gap_last * period + period / 4

@@ -31,8 +31,9 @@ after the ramp release), with a heater pulse after it. The whole pwm bench at ss
 every figure at reltol=1e-5, within 0.006% of the period of the project's setting (see the note on
 simulation accuracy).
 
-The supply bench now counts the periods after power-up and blank in which the heater does not turn
-off at the onset (powerup_lost_periods). At ss_cold it read 3 both before and after the fix
-(`signoff sim signoff/tauheat.toml supply --corner ss_cold`, schematic with the extracted array),
-so the count does not tell the two circuits apart from a power-up. The three periods are lost to
-the slow start of the ramp source, which is a separate fault.
+The supply bench now counts the periods after blank, from the second on, in which the heater does
+not turn off at the onset (powerup_lost_periods, project row powerup_pulses). It powers the macro
+up from zero and holds reset for 1 us after vdd. With the fix it reads 0 at ss_cold and ff_hot
+(`signoff sim signoff/tauheat.toml supply --corner ss_cold,ff_hot`, schematic with the extracted
+array). The count was not run on the old circuit from a stuck start, because the supply bench's
+power-up does not reach that state, so the row has not been shown to catch it.
