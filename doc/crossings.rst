@@ -87,6 +87,10 @@ Results
      - works; the compliance figure spans outputs from 0 to 0.9 V, beyond the ramp's own range
        (0 to vth + 0.15 V), and reads 0.7 to 98.6%. It is not a row, and the ramp's linearity
        is judged by the pwm bench at the sign-off corners.
+   * - startup (ramp_source)
+     - I_ramp and I_ref within 1% of their final values 0.18 to 0.54 us after vdd reaches 90%
+       (0.20 us at ss_cold), start-up pull-down in operation at most 0.0005% of I_ref
+     - works everywhere, after the start-up pull-down and the four-times diode described below
    * - comparator
      - power 18 to 30 uW; delay at 1 mV/ns from -0.6 to 8.4 ns
      - not trusted: the bench releases its ramps 10 ns after the start, while the comparator
@@ -106,8 +110,11 @@ Results
 Power-up of the ramp source
 ---------------------------
 
-The shared gate of the ramp and reference sources carries about 1000 um2 of gate, which
-the 0.7 uA diode current at ss_cold has to pull down from vdd after power-up. In a transient
-of ramp_source alone with vdd rising in 0.5 us at ss_cold, I_ramp reached 90% of its final value
-4.8 us after vdd was up. The supply bench therefore loses vdd 19 periods in. Reset should be held
-for at least 5 us after vdd is up (signoff/pending).
+The shared gate of the ramp and reference sources carries about 1300 um2 of gate. Before the
+fix, the diode alone pulled it down from vdd after power-up, and I_ramp reached 90% of its
+final value 4.8 us after vdd at ss_cold. ramp_source now has a diode of forty units and a
+start-up pull-down that acts only while the gate sits well above its working level
+(doc/notes/source-startup.md). The startup bench above, on the commit that adds the pull-down,
+gives 0.18 to 0.54 us over the eleven corners, and the project's row source_startup holds it at
+1 us or less at the four sign-off corners in CI. Reset must therefore be held for 1 us after vdd
+reaches 90%, and the supply bench does exactly that.

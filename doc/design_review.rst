@@ -173,7 +173,18 @@ sign-off run that the README's results table names, at tt unless a row says othe
      - Two edges in one cycle are read against the level before them.
      - testmode bench in run C3: count error 0.43 to 0.74; doc/notes/test-counter-gap.md
    * - D4
-     - After power-up the shared source gate takes about 4.8 us to settle at ss_cold.
+     - After power-up the shared source gate took about 4.8 us to settle at ss_cold.
      - minor
-     - Reset must be held 5 us after vdd; the supply bench loses vdd 19 periods in.
-     - supply bench; no row yet (pending)
+     - A diode of forty units and a start-up pull-down on the shared gate, so reset is held
+       1 us after vdd (doc/notes/source-startup.md).
+     - startup bench (row source_startup) at the four corners, 0.20 to 0.42 us outside CI; supply
+       bench with the 1 us hold (row powerup_pulses)
+   * - D5
+     - The onset replica's comparator could start with an empty offset store and its output
+       high. The onset then never had an edge, the replica was reset only by the 2 ns settle
+       pulse, and lower-half codes lost their pulse for good. The pwm bench at ss_cold at
+       reltol=1e-5 started in that state.
+     - serious
+     - The replica is held in reset through blank, like the main ramp
+       (doc/notes/onset-store-power-up.md).
+     - pwm at ss_cold at reltol=1e-5, outside CI; supply bench (row powerup_pulses)
