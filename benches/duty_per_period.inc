@@ -23,7 +23,9 @@ if (heater_delay le 0) or (heater_delay gt period / 10)
   let heater_delay = 0
 end
 
-* onset of the first period, the same offset for every period
+* onset offset from its clock edge, the same for every period
+* The onset is held off while the logic blanks the heater, so the first one can come some
+* periods after first_period. Its offset is taken from the edge just before it.
 let edge_first = first_edge + (first_period - 1) * period
 let onset_first = -1
 meas tran onset_first when v(xcore.xpulse.onset)=0.9 rise=1 from=$&edge_first
@@ -32,7 +34,11 @@ if onset_first lt edge_first
   let measure_failed = 1
   let onset_first = edge_first
 end
-let onset_offset = onset_first - edge_first
+let onset_offset = onset_first - edge_first - floor((onset_first - edge_first) / period) * period
+if onset_offset gt period / 4
+  echo "Error: the onset tap lies more than a quarter period after its clock edge"
+  let measure_failed = 1
+end
 
 let heat_first = -1e9
 meas tran heat_first find v(heat) at=$&onset_first

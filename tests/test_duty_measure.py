@@ -59,3 +59,16 @@ def test_no_lower_half_pulse_is_still_measured(run_case):
     assert "Error" not in output
     assert "split at the onset" in output
     assert duties(output, 3) == pytest.approx([0.0, 97.6, 100.2], abs=0.01)
+
+
+def test_blank_periods_before_the_first_onset(run_case):
+    # the offset is taken from the edge before the first onset, not from first_period's edge
+    output = run_case("duty_blank_onset.sp")
+    assert "Error" not in output
+    assert duties(output, 4) == pytest.approx([0.0, 0.0, 20.0, 10.0], abs=0.01)
+
+
+def test_onset_far_from_its_edge_fails(run_case):
+    output = run_case("duty_blank_onset.sp", {"1059.95n": "1209.95n"})
+    assert "Error" in output
+    assert duties(output, 4) == [-1, -1, -1, -1]
