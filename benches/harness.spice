@@ -34,25 +34,27 @@ Vrst rst_src 0 pwl(0 0 10n 0 11n {vdd} {t_reassert} {vdd} {t_reassert + 1n} 0
 Rrst rst_src rst_n 50
 
 * test mode: arming and tester clock, idle unless test_mode=1
-* Every edge of a pulse source is a breakpoint, so the tester clock runs only in eight windows,
+* Every corner of a pulse source is a breakpoint, so the tester clock runs only in eight windows,
 * one for each arming of the counter: window K starts at tclk_startK and lasts tclk_cyclesK
 * cycles. test_en rises at armK for 20 ns.
+* The clock is a triangle with no pin capacitance. It only feeds the logic's input bridge, which
+* sees the same edges at vdd/2, and it takes two breakpoints a cycle in place of four with an RC
+* corner at each. Over the first three windows of the testmode bench at tt that cut the Newton
+* iterations by a quarter.
 .param tclk_period=5n
 .param tclk_start1=1 tclk_start2=2 tclk_start3=3 tclk_start4=4
 + tclk_start5=5 tclk_start6=6 tclk_start7=7 tclk_start8=8
 .param tclk_cycles1=1 tclk_cycles2=1 tclk_cycles3=1 tclk_cycles4=1
 + tclk_cycles5=1 tclk_cycles6=1 tclk_cycles7=1 tclk_cycles8=1
 .param arm1=1 arm2=2 arm3=3 arm4=4 arm5=5 arm6=6 arm7=7 arm8=8
-Vtclk1 tclk_1 0 pulse(0 {vdd} {tclk_start1} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles1})
-Vtclk2 tclk_2 tclk_1 pulse(0 {vdd} {tclk_start2} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles2})
-Vtclk3 tclk_3 tclk_2 pulse(0 {vdd} {tclk_start3} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles3})
-Vtclk4 tclk_4 tclk_3 pulse(0 {vdd} {tclk_start4} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles4})
-Vtclk5 tclk_5 tclk_4 pulse(0 {vdd} {tclk_start5} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles5})
-Vtclk6 tclk_6 tclk_5 pulse(0 {vdd} {tclk_start6} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles6})
-Vtclk7 tclk_7 tclk_6 pulse(0 {vdd} {tclk_start7} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles7})
-Vtclk8 tclk_src tclk_7 pulse(0 {vdd} {tclk_start8} 0.5n 0.5n {tclk_period / 2 - 0.5n} {tclk_period} {tclk_cycles8})
-Rtclk tclk_src tclk 50
-Ctclk tclk 0 5f
+Vtclk1 tclk_1 0 pulse(0 {vdd} {tclk_start1} {tclk_period / 2} {tclk_period / 2} 0 {tclk_period} {tclk_cycles1})
+Vtclk2 tclk_2 tclk_1 pulse(0 {vdd} {tclk_start2} {tclk_period / 2} {tclk_period / 2} 0 {tclk_period} {tclk_cycles2})
+Vtclk3 tclk_3 tclk_2 pulse(0 {vdd} {tclk_start3} {tclk_period / 2} {tclk_period / 2} 0 {tclk_period} {tclk_cycles3})
+Vtclk4 tclk_4 tclk_3 pulse(0 {vdd} {tclk_start4} {tclk_period / 2} {tclk_period / 2} 0 {tclk_period} {tclk_cycles4})
+Vtclk5 tclk_5 tclk_4 pulse(0 {vdd} {tclk_start5} {tclk_period / 2} {tclk_period / 2} 0 {tclk_period} {tclk_cycles5})
+Vtclk6 tclk_6 tclk_5 pulse(0 {vdd} {tclk_start6} {tclk_period / 2} {tclk_period / 2} 0 {tclk_period} {tclk_cycles6})
+Vtclk7 tclk_7 tclk_6 pulse(0 {vdd} {tclk_start7} {tclk_period / 2} {tclk_period / 2} 0 {tclk_period} {tclk_cycles7})
+Vtclk8 tclk tclk_7 pulse(0 {vdd} {tclk_start8} {tclk_period / 2} {tclk_period / 2} 0 {tclk_period} {tclk_cycles8})
 Vtest_en test_en_src 0 pwl(0 0
 + {arm1} 0 {arm1 + 1n} {vdd * test_mode} {arm1 + 21n} {vdd * test_mode} {arm1 + 22n} 0
 + {arm2} 0 {arm2 + 1n} {vdd * test_mode} {arm2 + 21n} {vdd * test_mode} {arm2 + 22n} 0

@@ -84,7 +84,9 @@ Cline heat vhv 0.75p
 .control
 set num_threads=1
 save v(vdd) v(vhv) v(heat) i(vheater) v(xcore.blank)
-tran $&print_step $&t_end
+* Most of the run is idle between clock edges and supply ramps, so the step may grow to 5 ns.
+* Against a 1 ns limit this moved every figure by 0.005 uA or less at ss_cold.
+tran $&print_step $&t_end 0 5n
 
 * every period after blank must turn the heater off at its onset
 * At code 511 the heater is off only from the onset to the crossing, a few ns a period. A replica

@@ -67,3 +67,22 @@ found: it may be the replica comparator's first offset store after the operating
 could settle differently at the tighter setting, or the Sparse solver. Until it is found the
 accuracy of the ss_cold figures is not shown on the final design, and signoff/pending lists it.
 The whole bench was not compared at ss_cold.
+
+## Step limit of the supply bench and the tester clock
+
+The supply bench prints on a 1 ns grid, and ngspice takes the print step as its largest time
+step unless told otherwise. Most of that run lies between clock edges and on slow supply ramps,
+so it ran at the 1 ns limit there. With a 5 ns limit the run at ss_cold took 11,944 time points
+in place of 19,037 and moved every figure by 0.005 uA or less (heater_off_ua 4.0384 against
+4.0413 uA, vdd_first_ua 2.2571 against 2.2603 uA), with no lost period in either (both runs on
+the schematic, copies of one `signoff sim signoff/tauheat.toml supply --corner ss_cold` run
+folder with only the step limit changed).
+
+The tester clock of the testmode bench was a pulse with 0.5 ns edges through 50 ohm into 5 fF.
+Each of its four corners a cycle was a breakpoint with an RC corner behind it, and the windows
+in which it runs took about 37 time points a cycle. A triangle with no capacitor gives the
+logic the same edges at vdd/2. Over the first three windows at tt (a shortened copy of the
+run) the time points fell from 14,968 to 8,428 accepted and the Newton iterations from 59,479 to
+44,549. The count error over the four corners is 0.80, 0.72, 0.70 and 0.88 counts against 0.71,
+0.71, 0.78 and 0.74 before. The counts move by one where a pulse edge falls close to a clock
+edge, which the 2-count limit allows for.
