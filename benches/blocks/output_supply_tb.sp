@@ -1,15 +1,34 @@
-output stage supply testbench: heater current while vdd is absent or lost
+output stage supply testbench: heater current while vdd is absent, late or lost, and in operation with ground bounce
+
+.param t_loss=1.5u t_end=3.5u bounce=0.2
+.csparam t_loss={t_loss} t_end={t_end}
+
+* output stage with its real loads
+* The pwm buffer and the counter inverter sit on the stage's own vdd and vss, as the logic does,
+* so neither can drive the stage while vdd is missing.
+.subckt output_stage level vdd vhv vss top pgnd
+Xpwm level vss vss vdd vdd pwm sky130_fd_sc_hd__buf_2
+Xshift pwm drive vdd vhv vss level_shifter
+Xswitch drive heat heat_on vdd vhv vss pgnd heater_switch
+Rheater top heat 750
+Cline heat 0 0.75p
+Xcount heat_on vss vss vdd vdd heat_on_n sky130_fd_sc_hd__inv_2
+.ends output_stage
 
 * supplies
-* vhv ramps up at 100 ns, so the absent case also covers a vhv-first power-up.
-* Each case has its own pgnd source, so the switch current is read apart from the line charging current.
+* vhv ramps up at 100 ns, so the absent and late cases power up vhv first and every other case
+* powers up vdd first.
 Vvhv vhv 0 PWL(0 0 100n 0 300n {vhv})
-Vlogic vlogic 0 {vdd}
 Vabsent vdd_absent 0 0
-Vlost vdd_lost 0 PWL(0 {vdd} 1u {vdd} 2u 0)
 Vlate vdd_late 0 PWL(0 0 1u 0 2u {vdd})
+Vfirst vdd_first 0 {vdd}
+Vfall_1us vdd_1us 0 PWL(0 {vdd} {t_loss} {vdd} {t_loss + 1u} 0)
+Vfall_200ns vdd_200ns 0 PWL(0 {vdd} {t_loss} {vdd} {t_loss + 200n} 0)
+Vfall_50ns vdd_50ns 0 PWL(0 {vdd} {t_loss} {vdd} {t_loss + 50n} 0)
+Vop vdd_op 0 {vdd}
 
-* vdd absent, pwm held high by a buffer on its own supply
+* vdd absent, pwm high from a buffer on vhv-independent logic supply
+Vlogic vlogic 0 {vdd}
 Xpwm_absent vlogic 0 0 vlogic vlogic pwm_absent sky130_fd_sc_hd__buf_2
 Xshift_absent pwm_absent drive_absent vdd_absent vhv 0 level_shifter
 Xswitch_absent drive_absent heat_absent heat_on_absent vdd_absent vhv 0 pgnd_absent heater_switch
@@ -18,46 +37,115 @@ Vheater_absent vhv top_absent 0
 Rheater_absent top_absent heat_absent 750
 Cline_absent heat_absent 0 0.75p
 
-* vdd lost while the heater is on, pwm buffer on the same vdd
-Xpwm_lost vdd_lost 0 0 vdd_lost vdd_lost pwm_lost sky130_fd_sc_hd__buf_2
-Xshift_lost pwm_lost drive_lost vdd_lost vhv 0 level_shifter
-Xswitch_lost drive_lost heat_lost heat_on_lost vdd_lost vhv 0 pgnd_lost heater_switch
-Vpgnd_lost pgnd_lost 0 0
-Vheater_lost vhv top_lost 0
-Rheater_lost top_lost heat_lost 750
-Cline_lost heat_lost 0 0.75p
-
-* vdd comes up after vhv, pwm buffer on the same vdd
-Xpwm_late vdd_late 0 0 vdd_late vdd_late pwm_late sky130_fd_sc_hd__buf_2
-Xshift_late pwm_late drive_late vdd_late vhv 0 level_shifter
-Xswitch_late drive_late heat_late heat_on_late vdd_late vhv 0 pgnd_late heater_switch
+* vdd comes up after vhv, pwm high
+Xlate vdd_late vdd_late vhv 0 top_late pgnd_late output_stage
 Vpgnd_late pgnd_late 0 0
 Vheater_late vhv top_late 0
-Rheater_late top_late heat_late 750
-Cline_late heat_late 0 0.75p
+
+* vdd up before vhv, pwm low
+Xfirst 0 vdd_first vhv 0 top_first pgnd_first output_stage
+Vpgnd_first pgnd_first 0 0
+Vheater_first vhv top_first 0
+
+* vdd lost with the heater on, in 1 us, 200 ns and 50 ns
+Xlost_1us vdd_1us vdd_1us vhv 0 top_1us 0 output_stage
+Vheater_1us vhv top_1us 0
+Xlost_200ns vdd_200ns vdd_200ns vhv 0 top_200ns 0 output_stage
+Vheater_200ns vhv top_200ns 0
+Xlost_50ns vdd_50ns vdd_50ns vhv 0 top_50ns 0 output_stage
+Vheater_50ns vhv top_50ns 0
+
+* operation at 2 MHz with ground bounce
+* The stage's own vss rises by the bounce for 4.5 ns at every pwm edge, while vdd and the heater
+* return stay at the board's ground, so the monitor sees vdd less the bounce.
+Vpwm_op pwm_op 0 PULSE(0 {vdd} 1u 0.2n 0.2n 250n 500n)
+Vbounce vss_op 0 PULSE(0 {bounce} 1.0005u 0.5n 2n 2n 250n)
+Xop pwm_op vdd_op vhv vss_op top_op 0 output_stage
+Vheater_op vhv top_op 0
 
 .control
 set num_threads=1
-save v(vdd_lost) v(vdd_late) i(vheater_lost) i(vpgnd_absent) i(vpgnd_lost) i(vpgnd_late)
-tran 1n 3u
+save v(vdd_late) v(vdd_1us) v(vdd_200ns) v(vdd_50ns) v(xop.xshift.vdd_low) v(vss_op)
++ i(vpgnd_absent) i(vpgnd_late) i(vpgnd_first) i(vheater_1us) i(vheater_200ns) i(vheater_50ns)
++ i(vheater_op)
+tran 0.5n $&t_end
 
-meas tran i_on find i(vheater_lost) at=900n
-meas tran i_absent max i(vpgnd_absent) from=0 to=3u
-meas tran i_lost find i(vpgnd_lost) at=3u
-meas tran t_off when i(vheater_lost)=$&i_on/2 fall=1 td=1u
-meas tran vdd_off find v(vdd_lost) at=$&t_off
-meas tran i_late_off max i(vpgnd_late) from=0 to=1u
-meas tran t_on when i(vpgnd_late)=$&i_on/2 rise=1 td=1u
-meas tran vdd_on find v(vdd_late) at=$&t_on
-let heater_late_pct = 100*i_late_off/i_on
+* on current before the loss
+meas tran i_on find i(vheater_1us) at=$&t_loss
 let heater_on_ma = i_on*1e3
-let heater_absent_pct = 100*i_absent/i_on
-let heater_lost_pct = 100*abs(i_lost)/i_on
 echo "heater_on_ma = $&heater_on_ma"
-echo "heater_absent_pct = $&heater_absent_pct"
-echo "heater_lost_pct = $&heater_lost_pct"
-echo "heater_off_vdd = $&vdd_off"
-echo "heater_late_pct = $&heater_late_pct"
-echo "heater_on_vdd = $&vdd_on"
+
+* vdd lost with the heater on
+* off_vdd is vdd at the last fall of the heater current through 10 uA, and 0 when the current
+* is still above 10 uA at the end. off_peak is the largest heater current while vdd is below 0.7 V.
+let lost_peak_ua = 0
+foreach fall 1us 200ns 50ns
+  let end_current = i(vheater_$fall)[length(time) - 1]
+  let off_vdd = 0
+  if end_current lt 10u
+    let t_off = 0
+    meas tran t_off when i(vheater_$fall)=10u fall=last from=$&t_loss
+    if t_off gt t_loss
+      meas tran vdd_at_off find v(vdd_$fall) at=$&t_off
+      let off_vdd = vdd_at_off
+    end
+  end
+  let off_peak_ua = vecmax(abs(i(vheater_$fall))*(v(vdd_$fall) lt 0.7))*1e6
+  if off_peak_ua gt lost_peak_ua
+    let lost_peak_ua = off_peak_ua
+  end
+  echo "off_vdd_$fall = $&off_vdd"
+  echo "off_peak_ua_$fall = $&off_peak_ua"
+end
+echo "lost_peak_ua = $&lost_peak_ua"
+
+* operation with ground bounce
+* The monitor output must stay low against the stage's own vss, and the heater must stay on
+* from 5 ns after each pwm rise to the pwm fall.
+let monitor_gap = (v(xop.xshift.vdd_low) - v(vss_op))*(time gt 1u)
+let bounce_monitor_v = vecmax(monitor_gap)
+echo "bounce_monitor_v = $&bounce_monitor_v"
+let bounce_on_ma = 1e3
+let period_index = 0
+while period_index lt 5
+  let on_start = 1u + period_index*500n + 5n
+  let on_end = on_start + 245n
+  meas tran on_min min i(vheater_op) from=$&on_start to=$&on_end
+  if on_min*1e3 lt bounce_on_ma
+    let bounce_on_ma = on_min*1e3
+  end
+  let period_index = period_index + 1
+end
+echo "bounce_on_ma = $&bounce_on_ma"
+
+* vhv first, then vdd late
+meas tran t_on when i(vpgnd_late)=$&i_on/2 rise=1 td=1u
+meas tran heater_on_vdd find v(vdd_late) at=$&t_on
+echo "heater_on_vdd = $&heater_on_vdd"
+
+* switch current while the supplies come up, averaged over 20 ns
+* The switch gate snaps to ground when its driver wakes with vhv, which couples a spike of a few
+* nanoseconds through the drain. It carries no heat worth counting, and a switch that conducts
+* still shows in the average.
+let charge_absent = integ(abs(i(vpgnd_absent)))
+let charge_late = integ(abs(i(vpgnd_late)))
+let charge_first = integ(abs(i(vpgnd_first)))
+set transient = $curplot
+linearize charge_absent charge_late charge_first v(vdd_late)
+let points = length(time)
+let span = 40
+let window = span*(time[1] - time[0])
+let absent_ua = 1e6*(charge_absent[span, points - 1] - charge_absent[0, points - 1 - span])/window
+let late_ua = 1e6*(charge_late[span, points - 1] - charge_late[0, points - 1 - span])/window
+let first_ua = 1e6*(charge_first[span, points - 1] - charge_first[0, points - 1 - span])/window
+let late_low = (v(vdd_late)[span, points - 1] lt 0.7)*(v(vdd_late)[0, points - 1 - span] lt 0.7)
+
+* vhv first with vdd absent, vhv first with vdd late, and vdd first with pwm low
+let vhv_first_ua = vecmax(absent_ua)
+let vdd_late_ua = vecmax(late_ua*late_low)
+let vdd_first_ua = vecmax(first_ua)
+echo "vhv_first_ua = $&vhv_first_ua"
+echo "vdd_late_ua = $&vdd_late_ua"
+echo "vdd_first_ua = $&vdd_first_ua"
 .endc
 .end
