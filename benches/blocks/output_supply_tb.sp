@@ -1,7 +1,7 @@
 output stage supply testbench: heater current while vdd is absent, late or lost, and in operation with ground bounce
 
 .param t_loss=1.5u t_end=3.5u bounce=0.2
-.csparam t_loss={t_loss} t_end={t_end}
+.csparam t_loss={t_loss} t_end={t_end} vdd_half={vdd/2} vhv_half={vhv/2} vhv_level={vhv}
 
 * output stage with its real loads
 * The pwm buffer and the counter inverter sit on the stage's own vdd and vss, as the logic does,
@@ -55,19 +55,27 @@ Vheater_200ns vhv top_200ns 0
 Xlost_50ns vdd_50ns vdd_50ns vhv 0 top_50ns 0 output_stage
 Vheater_50ns vhv top_50ns 0
 
-* operation at 2 MHz with ground bounce
-* The stage's own vss rises by the bounce for 4.5 ns at every pwm edge, while vdd and the heater
-* return stay at the board's ground, so the monitor sees vdd less the bounce.
+* normal operation at 2 MHz
+* The level shifter has a vhv source of its own, so its current is read apart from the driver and
+* the heater. The first period is clean and gives the delays. From 2 us on, the stage's own vss
+* rises by the bounce for 4.5 ns at every pwm edge, while vdd and the heater return stay at the
+* board's ground, so the monitor sees vdd less the bounce.
 Vpwm_op pwm_op 0 PULSE(0 {vdd} 1u 0.2n 0.2n 250n 500n)
-Vbounce vss_op 0 PULSE(0 {bounce} 1.0005u 0.5n 2n 2n 250n)
-Xop pwm_op vdd_op vhv vss_op top_op 0 output_stage
+Vbounce vss_op 0 PULSE(0 {bounce} 2.0005u 0.5n 2n 2n 250n)
+Vshift_op vhv_op 0 PWL(0 0 100n 0 300n {vhv})
+Xpwm_op pwm_op vss_op vss_op vdd_op vdd_op pwm_in_op sky130_fd_sc_hd__buf_2
+Xshift_op pwm_in_op drive_op vdd_op vhv_op vss_op level_shifter
+Xswitch_op drive_op heat_op heat_on_op vdd_op vhv vss_op 0 heater_switch
 Vheater_op vhv top_op 0
+Rheater_op top_op heat_op 750
+Cline_op heat_op 0 0.75p
+Xcount_op heat_on_op vss_op vss_op vdd_op vdd_op heat_on_n_op sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
-save v(vdd_late) v(vdd_1us) v(vdd_200ns) v(vdd_50ns) v(xop.xshift.vdd_low) v(vss_op)
+save v(vdd_late) v(vdd_1us) v(vdd_200ns) v(vdd_50ns) v(pwm_in_op) v(drive_op) v(xshift_op.rail)
 + i(vpgnd_absent) i(vpgnd_late) i(vpgnd_first) i(vheater_1us) i(vheater_200ns) i(vheater_50ns)
-+ i(vheater_op)
++ i(vheater_op) i(vshift_op)
 tran 0.5n $&t_end
 
 * on current before the loss
@@ -77,8 +85,9 @@ echo "heater_on_ma = $&heater_on_ma"
 
 * vdd lost with the heater on
 * off_vdd is vdd at the last fall of the heater current through 10 uA, and 0 when the current
-* is still above 10 uA at the end. off_peak is the largest heater current while vdd is below 0.7 V.
-let lost_peak_ua = 0
+* is still above 10 uA at the end. lost_ua is the largest heater current while vdd is below 0.7 V,
+* taken point by point.
+let heater_off_ua = 0
 foreach fall 1us 200ns 50ns
   let end_current = i(vheater_$fall)[length(time) - 1]
   let off_vdd = 0
@@ -90,21 +99,40 @@ foreach fall 1us 200ns 50ns
       let off_vdd = vdd_at_off
     end
   end
-  let off_peak_ua = vecmax(abs(i(vheater_$fall))*(v(vdd_$fall) lt 0.7))*1e6
-  if off_peak_ua gt lost_peak_ua
-    let lost_peak_ua = off_peak_ua
+  let lost_ua = vecmax(abs(i(vheater_$fall))*(v(vdd_$fall) lt 0.7))*1e6
+  if lost_ua gt heater_off_ua
+    let heater_off_ua = lost_ua
   end
   echo "off_vdd_$fall = $&off_vdd"
-  echo "off_peak_ua_$fall = $&off_peak_ua"
+  echo "lost_ua_$fall = $&lost_ua"
 end
-echo "lost_peak_ua = $&lost_peak_ua"
 
-* operation with ground bounce
-* The monitor output must stay low against the stage's own vss, and the heater must stay on
-* from 5 ns after each pwm rise to the pwm fall.
-let monitor_gap = (v(xop.xshift.vdd_low) - v(vss_op))*(time gt 1u)
-let bounce_monitor_v = vecmax(monitor_gap)
-echo "bounce_monitor_v = $&bounce_monitor_v"
+* normal operation
+* level shifter delays in the clean first period, from pwm at vdd/2 to its output at vhv/2
+meas tran shift_rise trig v(pwm_in_op) val=$&vdd_half rise=1 td=0.9u targ v(drive_op) val=$&vhv_half rise=1 td=0.9u
+meas tran shift_fall trig v(pwm_in_op) val=$&vdd_half fall=1 td=0.9u targ v(drive_op) val=$&vhv_half fall=1 td=0.9u
+let shift_rise_ns = shift_rise*1e9
+let shift_fall_ns = shift_fall*1e9
+let shift_skew_ns = abs(shift_rise - shift_fall)*1e9
+echo "shift_rise_ns = $&shift_rise_ns"
+echo "shift_fall_ns = $&shift_fall_ns"
+echo "shift_skew_ns = $&shift_skew_ns"
+
+* level shifter current from vhv, held in each pwm state late in the run and averaged over a period
+meas tran shift_high avg i(vshift_op) from=3.05u to=3.24u
+meas tran shift_low avg i(vshift_op) from=3.30u to=3.49u
+meas tran shift_period avg i(vshift_op) from=1u to=1.5u
+let shift_static_ua = abs(shift_high)*1e6
+if abs(shift_low) gt abs(shift_high)
+  let shift_static_ua = abs(shift_low)*1e6
+end
+let shift_uw = abs(shift_period)*vhv_level*1e6
+meas tran rail_v find v(xshift_op.rail) at=3.49u
+echo "shift_static_ua = $&shift_static_ua"
+echo "shift_uw = $&shift_uw"
+echo "rail_v = $&rail_v"
+
+* The heater must stay on from 5 ns after each pwm rise to the pwm fall, bounce or not.
 let bounce_on_ma = 1e3
 let period_index = 0
 while period_index lt 5
@@ -126,26 +154,37 @@ echo "heater_on_vdd = $&heater_on_vdd"
 * switch current while the supplies come up, averaged over 20 ns
 * The switch gate snaps to ground when its driver wakes with vhv, which couples a spike of a few
 * nanoseconds through the drain. It carries no heat worth counting, and a switch that conducts
-* still shows in the average.
+* still shows in the average. The switch current is read at pgnd because the line charges through
+* the heater as vhv ramps.
 let charge_absent = integ(abs(i(vpgnd_absent)))
 let charge_late = integ(abs(i(vpgnd_late)))
 let charge_first = integ(abs(i(vpgnd_first)))
 set transient = $curplot
 linearize charge_absent charge_late charge_first v(vdd_late)
+let heater_off_ua = {$transient}.heater_off_ua
 let points = length(time)
 let span = 40
 let window = span*(time[1] - time[0])
-let absent_ua = 1e6*(charge_absent[span, points - 1] - charge_absent[0, points - 1 - span])/window
-let late_ua = 1e6*(charge_late[span, points - 1] - charge_late[0, points - 1 - span])/window
-let first_ua = 1e6*(charge_first[span, points - 1] - charge_first[0, points - 1 - span])/window
+let absent_avg = 1e6*(charge_absent[span, points - 1] - charge_absent[0, points - 1 - span])/window
+let late_avg = 1e6*(charge_late[span, points - 1] - charge_late[0, points - 1 - span])/window
+let first_avg = 1e6*(charge_first[span, points - 1] - charge_first[0, points - 1 - span])/window
 let late_low = (v(vdd_late)[span, points - 1] lt 0.7)*(v(vdd_late)[0, points - 1 - span] lt 0.7)
 
 * vhv first with vdd absent, vhv first with vdd late, and vdd first with pwm low
-let vhv_first_ua = vecmax(absent_ua)
-let vdd_late_ua = vecmax(late_ua*late_low)
-let vdd_first_ua = vecmax(first_ua)
-echo "vhv_first_ua = $&vhv_first_ua"
-echo "vdd_late_ua = $&vdd_late_ua"
-echo "vdd_first_ua = $&vdd_first_ua"
+let absent_ua = vecmax(absent_avg)
+let late_ua = vecmax(late_avg*late_low)
+let first_ua = vecmax(first_avg)
+echo "absent_ua = $&absent_ua"
+echo "late_ua = $&late_ua"
+echo "first_ua = $&first_ua"
+
+* largest of the cases with vdd below 0.7 V
+if absent_ua gt heater_off_ua
+  let heater_off_ua = absent_ua
+end
+if late_ua gt heater_off_ua
+  let heater_off_ua = late_ua
+end
+echo "heater_off_ua = $&heater_off_ua"
 .endc
 .end
