@@ -15,7 +15,7 @@ XMp1 on_n on vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0
 XMp2 on on_n vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * vdd monitor bias
-* eight 20 um loads in series, about 0.3 to 0.7 uA
+* eight 20 um loads in series, about 0.3 to 0.45 uA
 XMc1 chain1 vss vhv vhv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMc2 chain2 vss chain1 vhv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMc3 chain3 vss chain2 vhv sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -35,15 +35,16 @@ XCref ref vhv sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * monitor rail
 * follower at a quarter of the replica current, stiff enough for the detector's crowbar current
 XMf vhv ref rail vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* two diodes set the rail near 2 to 2.7 V, 4 um long for the replica's current density
+* two diodes set the rail at 1.9 to 2.7 V, 4 um long for the replica's current density
 XMr1 rail_mid rail_mid rail rail sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMr2 vss vss rail_mid rail_mid sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 100 fF holds the rail within about 0.1 V while the detector switches in a few ns
+* 100 fF holds the rail within about 0.2 V while the detector switches
 XCrail rail vhv sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * vdd detector
 * An inverter on the rail with vdd as its input, so vdd itself needs no level shift. It trips
-* between 1.0 and 1.3 V over the corners and draws no current with vdd high or absent.
+* between 1.0 and 1.35 V over the corners. It draws no current with vdd absent and at most
+* 0.7 uA with vdd high.
 * wide pull-up, so dropped rises within a few ns of vdd passing the trip point
 XMdp dropped vdd rail rail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 2 um long, sets the trip point against the pull-up
