@@ -27,7 +27,7 @@ Vfall_200ns vdd_200ns 0 PWL(0 {vdd} {t_loss} {vdd} {t_loss + 200n} 0)
 Vfall_50ns vdd_50ns 0 PWL(0 {vdd} {t_loss} {vdd} {t_loss + 50n} 0)
 Vop vdd_op 0 {vdd}
 
-* vdd absent, pwm high from a buffer on vhv-independent logic supply
+* vdd absent, pwm held high by a buffer on a supply of its own
 Vlogic vlogic 0 {vdd}
 Xpwm_absent vlogic 0 0 vlogic vlogic pwm_absent sky130_fd_sc_hd__buf_2
 Xshift_absent pwm_absent drive_absent vdd_absent vhv 0 level_shifter

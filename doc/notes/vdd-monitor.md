@@ -154,7 +154,7 @@ The first is against a false trip. At the lowest vdd of 1.62 V the static margin
 ss_cold. With the bounce of the testbench raised to 0.35 and 0.45 V at ss_cold and sf_cold
 (`--at bounce=0.35,0.45`, commit 08da84b, run bounce, schematic), the heater still never dropped
 below its on current, because 4.5 ns is too short for the detector to move much at that
-overdrive. Mismatch was not run.
+overdrive.
 
 The second is the delay after the trip. The heater current needs about 7 ns from the trip to fall
 to 10 uA. About 1 ns is the monitor itself, 1 ns the driver and the switch gate, and the rest is
@@ -162,6 +162,22 @@ the heater and its line (750 ohm with about 1 pF at the heat node) decaying from
 about 6.5 time constants. At fs_hot, where the trip is about 1.0 V, a 50 ns fall therefore turns
 the heater off at 0.77 V (run c1). Note that during the last 4 ns the switch is already off and
 the current is the line's own charge.
+
+## Mismatch
+
+Eight mismatch samples at ss_cold and eight at fs_hot (copies of the decks of run c1 with the
+kit's mismatch switched on and seeds 1 to 8, outside CI, schematic) moved the figures little:
+
+| figure | ss_cold | fs_hot |
+| --- | --- | --- |
+| heater on at vdd | 1.344 to 1.361 V | 1.139 to 1.156 V |
+| heater off at vdd, 1 us fall | 1.204 to 1.231 V | 1.002 to 1.031 V |
+| heater off at vdd, 50 ns fall | 1.100 to 1.128 V | 0.760 to 0.792 V |
+| largest heater current below 0.7 V, 50 ns fall | 0.095 uA | 0.26 to 0.75 uA |
+| rail | 2.567 to 2.586 V | 1.924 to 1.955 V |
+| static vhv current | 0.66 to 0.82 uA | 0.31 to 0.33 uA |
+
+No sample tripped with 0.2 V of bounce.
 
 ## Faster falls
 
@@ -205,12 +221,23 @@ heater_c1, schematic, with the drawn cap_array extracted). The old monitor's sup
 both corners and its power figure are from run C3, and its ss_cold turn-off vdd and heater
 figures from the same benches on a copy of this tree with the previous level_shifter.spice. In
 the supply bench the heater current while vdd is low is set by the vhv power-up, and the loss of
-vdd itself gives 0.009 uA at ss_cold and 0.054 uA at ff_hot. The supply bench loses vdd in 1 us
-only, so the faster falls are covered by the testbench of this note alone.
+vdd itself gives 0.009 uA at ss_cold and 0.054 uA at ff_hot.
+
+The supply bench loses vdd in 1 us. We ran copies of its ss_cold and ff_hot decks from run
+supply_c1 with the fall set to 50 ns (outside CI, schematic). Read point by point, the heater
+current while vdd is below 0.7 V after the loss is 0.092 uA at ss_cold and 0.161 uA at ff_hot,
+and the heater turns off at vdd of 1.24 and 1.06 V. The bench's own 20 ns average reads 1085 and
+3789 uA there, because a window that ends below 0.7 V starts while the heater is still on. A
+fast fall in that bench must therefore be read point by point.
+
+The output bench (`signoff sim benches/crossings/crossings.toml output` at the 11 corners on
+commit 6d21379, run output_c1, schematic) gives delays from pwm to the heater node of 0.87 to
+1.71 ns, R_on of 3.6 to 5.5 ohm and the heater node at 0.026 to 0.035 V when on, the same ranges
+as doc/crossings.rst gives for the previous monitor.
 
 ## Not run
 
-Mismatch samples, a slow vhv ramp (the testbench ramps vhv in 200 ns and the supply bench in
-500 ns) and a vhv step while the heater is on were not run. The rail is decoupled to vhv, so a
+Mismatch at corners other than ss_cold and fs_hot, a slow vhv ramp (the testbench ramps vhv in
+200 ns and the supply bench in 500 ns) and a vhv step while the heater is on were not run. The rail is decoupled to vhv, so a
 step on vhv moves the rail with it for some microseconds. A step down weakens the detector PMOS,
 which is safe, and a step up strengthens it.
