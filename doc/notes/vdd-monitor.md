@@ -37,8 +37,9 @@ which falls in about 1 ns, so turning the heater off is fast and releasing it is
 The previous monitor pulled a node up through eight W=0.42 L=20 PMOS in series, about 0.5 uA,
 against an NMOS detector with vdd on its gate. The detector let go only below about 0.9 V, and
 then the node had to charge its inverter, an 18 fF capacitor and the chain's own gate
-capacitance from that small current before the inverter at about 1.2 V flipped. This took some
-100 ns, so the heater stayed on well below 0.7 V whenever vdd fell in less than about 1 us.
+capacitance from that small current before the inverter at about 1.2 V flipped. At tt the heater
+turned off 70 to 90 ns after vdd passed 0.9 V, so it stayed on well below 0.7 V whenever vdd fell
+in much less than 1 us.
 
 With the output_supply testbench of this note (run base, the previous level_shifter.spice with
 the new testbench, `signoff sim benches/crossings/crossings.toml output_supply`, schematic):
@@ -156,12 +157,12 @@ ss_cold. With the bounce of the testbench raised to 0.35 and 0.45 V at ss_cold a
 below its on current, because 4.5 ns is too short for the detector to move much at that
 overdrive.
 
-The second is the delay after the trip. The heater current needs about 7 ns from the trip to fall
-to 10 uA. About 1 ns is the monitor itself, 1 ns the driver and the switch gate, and the rest is
-the heater and its line (750 ohm with about 1 pF at the heat node) decaying from 7 mA to 10 uA,
-about 6.5 time constants. At fs_hot, where the trip is about 1.0 V, a 50 ns fall therefore turns
-the heater off at 0.77 V (run c1). Note that during the last 4 ns the switch is already off and
-the current is the line's own charge.
+The second is the delay after the trip. In a 50 ns fall at fs_hot (a copy of that corner's deck
+with the monitor's nodes saved, schematic), the detector output passed 1 V at vdd of 1.02 V. The
+level shifter output fell 1.1 ns later, the switch gate passed 1 V after another 0.7 ns and the
+heater current was down to half 0.6 ns after that. The heater and its line (750 ohm with about
+1 pF at the heat node) then took 4 ns more to decay to 10 uA, at vdd of 0.77 V. During those
+last 4 ns the switch is already off, and the current is the line's own charge.
 
 ## Mismatch
 
@@ -182,8 +183,8 @@ No sample tripped with 0.2 V of bounce.
 ## Faster falls
 
 The design holds vdd falls of 50 ns and slower at all 11 corners. A faster fall still turns the
-heater off, always about 7 ns after vdd passes the trip point, but vdd may then be below 0.7 V
-for part of that time. We ran copies of the decks of run c1 with the three falls shortened, and
+heater off, 4 to 7 ns after vdd passes the trip point, but vdd may then be below 0.7 V for
+part of that time. We ran copies of the decks of run c1 with the three falls shortened, and
 bounce at 0.3 V (outside CI, schematic):
 
 | corner | fall | heater off at vdd (V) | largest heater current below 0.7 V |
@@ -199,7 +200,8 @@ bounce at 0.3 V (outside CI, schematic):
 | ss_cold | 1 ns | 0 | 7.33 mA |
 
 The fastest fall held at every corner is therefore about 40 ns, set by fs_hot. For a fall of
-1 ns the heater stays on for a few ns after vdd has gone, and then turns off. No bounce of 0.3 V
+1 ns at ss_cold the heater current was down to half 1 ns after vdd reached 0 V and below 10 uA
+5 ns after. No bounce of 0.3 V
 tripped the monitor in these runs.
 
 ## Whole circuit
@@ -211,7 +213,7 @@ tripped the monitor in these runs.
 | supply | ss_cold | lost periods after power-up (row powerup_pulses) | 0 | 0 |
 | supply | ff_hot | lost periods after power-up | 0 | 0 |
 | supply | ss_cold | vdd at which the heater turns off | 0.88 V | 1.23 V |
-| supply | ff_hot | vdd at which the heater turns off | | 1.06 V |
+| supply | ff_hot | vdd at which the heater turns off | not run | 1.06 V |
 | power | tt | overhead at code 256 | 266 uW | 266.09 uW |
 | heater | tt | heater node on, four supply pairs | 0.0269 to 0.0306 V | 0.0269 to 0.0306 V |
 
@@ -226,7 +228,7 @@ vdd itself gives 0.009 uA at ss_cold and 0.054 uA at ff_hot.
 The supply bench loses vdd in 1 us. We ran copies of its ss_cold and ff_hot decks from run
 supply_c1 with the fall set to 50 ns (outside CI, schematic). Read point by point, the heater
 current while vdd is below 0.7 V after the loss is 0.092 uA at ss_cold and 0.161 uA at ff_hot,
-and the heater turns off at vdd of 1.24 and 1.06 V. The bench's own 20 ns average reads 1085 and
+and 0.009 and 0.048 uA while vdd comes back. The heater turns off at vdd of 1.24 and 1.06 V. The bench's own 20 ns average reads 1085 and
 3789 uA there, because a window that ends below 0.7 V starts while the heater is still on. A
 fast fall in that bench must therefore be read point by point.
 
@@ -238,6 +240,6 @@ as doc/crossings.rst gives for the previous monitor.
 ## Not run
 
 Mismatch at corners other than ss_cold and fs_hot, a slow vhv ramp (the testbench ramps vhv in
-200 ns and the supply bench in 500 ns) and a vhv step while the heater is on were not run. The rail is decoupled to vhv, so a
-step on vhv moves the rail with it for some microseconds. A step down weakens the detector PMOS,
-which is safe, and a step up strengthens it.
+200 ns and the supply bench in 500 ns) and a vhv step while the heater is on were not run. The
+rail is decoupled to vhv, so a step on vhv moves the rail with it for some microseconds. A step
+down weakens the detector PMOS, which is safe, and a step up strengthens it.
