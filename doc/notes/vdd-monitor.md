@@ -88,7 +88,8 @@ steady then.
 ## Results
 
 `signoff sim benches/crossings/crossings.toml output_supply` at the 11 crossing corners on
-commit 08da84b (run c1, schematic). The heater's on current before the loss is 5.96 to
+commit 08da84b (run c1, schematic). The same command on commit 7fc911a, whose changes since are
+comments, gave the same figures (run c2). The heater's on current before the loss is 5.96 to
 7.30 mA.
 
 | corner | absent (uA) | late (uA) | first (uA) | lost 1 us (uA) | lost 200 ns (uA) | lost 50 ns (uA) |
