@@ -2,10 +2,11 @@
 
 * vhv comes up first and vdd after it, the heater is driven at code 511, then vdd is lost with
 * the heater on and restored while vhv stays up, and at last vhv is taken down and brought up
-* again with vdd present. The supplies ramp in 0.5 us, and vdd falls in 1 us as in the output
-* stage's own supply testbench. The current does not depend on the trim, so the bench runs at
+* again with vdd present. The supplies ramp in 0.5 us, and vdd falls in 50 ns, the fastest fall
+* that the vdd monitor holds at every crossing corner of the output stage's own supply
+* testbench, which also runs falls of 200 ns and 1 us. The current does not depend on the trim, so the bench runs at
 * mid trim with no search.
-.param period=500n first_edge=50n ramp=500n fall=1u t_logic=1.5n
+.param period=500n first_edge=50n ramp=500n fall=50n t_logic=1.5n
 * Reset is held 1 us after vdd is up, the hold that ramp_source needs to settle. The logic then
 * takes two edges to leave reset and blanks two periods, and vdd is lost after four live periods.
 .param vhv_up={100n} vdd_up={vhv_up + ramp + 200n} reset_off={vdd_up + ramp + 1u}
@@ -101,7 +102,7 @@ let points = length(time)
 let heat_high = v(heat) gt (v(vhv) / 2)
 let turned_off = heat_high[1, points - 1] * (1 - heat_high[0, points - 2])
 let in_window = (time[1, points - 1] gt gap_from) * (time[1, points - 1] lt gap_to)
-let gaps = mean(turned_off * in_window) * (points - 1)
+let gaps = floor(mean(turned_off * in_window) * (points - 1) + 0.5)
 let powerup_lost_periods = gap_last - gap_first + 1 - gaps
 
 * the heater must be on when vdd goes, and the vdd at which it turns off
@@ -118,7 +119,7 @@ meas tran heater_off_vdd find v(vdd) at=$&heater_off_at
 let off_peak_ua = vecmax(1e6 * abs(i(vheater)) * (v(vdd) lt 0.7))
 let heater_charge = integ(abs(i(vheater)))
 set transient = $curplot
-linearize heater_charge v(vdd)
+linearize heater_charge v(vdd) i(vheater)
 let heater_on_ma = {$transient}.heater_on_ma
 let heater_off_vdd = {$transient}.heater_off_vdd
 let off_peak_ua = {$transient}.off_peak_ua
@@ -129,9 +130,16 @@ let vdd_high = v(vdd)[span, points - 1] ge 0.7
 let vdd_high = vdd_high and (v(vdd)[0, points - 1 - span] ge 0.7)
 let off_ua = heater_ua * (1 - vdd_high)
 let window_end = time[span, points - 1]
-let heater_off_ua = vecmax(off_ua)
 let vhv_first_ua = vecmax(off_ua * (window_end le vdd_up + ramp))
-let vdd_lost_ua = vecmax(off_ua * (window_end ge vdd_down) * (window_end le vdd_back + ramp))
+let powerup_ua = vecmax(off_ua * ((window_end lt vdd_down) + (window_end gt vdd_back + ramp)))
+
+* The loss of vdd is read point by point on the print grid. vdd falls through 0.7 V within
+* 20 ns of the heater turning off, so an average over 20 ns would mix in the on current.
+let vdd_lost_ua = vecmax(1e6 * abs(i(vheater)) * (v(vdd) lt 0.7) * (time ge vdd_down) * (time le vdd_back + ramp))
+let heater_off_ua = powerup_ua
+if vdd_lost_ua gt heater_off_ua
+  let heater_off_ua = vdd_lost_ua
+end
 
 * vhv must come up cleanly with vdd present
 let vdd_first_ua = vecmax(heater_ua * (window_end ge vhv_back) * (window_end le vhv_back + ramp))

@@ -103,9 +103,13 @@ Results
      - heater node on 0.026 to 0.035 V, R_on 3.6 to 5.5 ohm, delays 0.87 to 1.71 ns
      - works everywhere, sf_cold included
    * - output_supply (level_shifter, heater_switch)
-     - heater off below vdd 0.49 to 0.97 V when vdd falls in 1 us; at most 0.07% of the on
-       current with vdd absent
-     - works; the turn-off vdd depends on how fast vdd falls (see signoff/pending)
+     - heater off at vdd 0.96 to 1.22 V for a 1 us fall and 0.77 to 1.11 V for a 50 ns fall;
+       at most 0.47 uA while vdd is below 0.7 V after falls of 1 us, 200 ns and 50 ns (fs_hot,
+       50 ns), 3.0 to 3.9 uA while vhv powers up with vdd absent, late or first; level shifter
+       delays 0.31 to 0.76 ns, rise and fall within 0.28 ns
+     - works everywhere, after the vdd monitor was rebuilt on a replica-biased rail
+       (doc/notes/vdd-monitor.md, runs c1 and c2 there); the previous monitor missed the
+       200 ns and 50 ns falls at every corner
 
 Power-up of the ramp source
 ---------------------------

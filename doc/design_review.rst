@@ -26,9 +26,14 @@ sign-off run that the README's results table names, at tt unless a row says othe
    * - R2
      - Without vdd the level shifter keeps its last state and the heater stays on.
      - serious
-     - A vhv-domain monitor of vdd in the level shifter holds the switch off below about 1 V.
-     - supply bench at ss_cold and ff_hot (row heater_off_without_vdd): at most 4.04 uA while
-       vdd is below 0.7 V, in run C3
+     - A vhv-domain monitor of vdd in the level shifter holds the switch off while vdd is
+       below 1.0 to 1.35 V. It is an inverter on a replica-biased rail with vdd as its input,
+       so it trips within a few ns of vdd passing that point (doc/notes/vdd-monitor.md).
+     - supply bench at ss_cold and ff_hot, vdd lost in 50 ns with the heater on: at most
+       0.16 uA while vdd is below 0.7 V after the loss (row heater_off_fast_vdd_loss) and
+       4.14 uA while vhv powers up (row heater_off_without_vdd), in run sup2 of the supply
+       bench (schematic); output_supply block bench at the 11 crossing corners with falls of
+       1 us, 200 ns and 50 ns (doc/crossings.rst)
    * - R3
      - The ramp load at code 0 is 7 to 12 units, so D(0) fills the duty allowance at code 0.
      - serious
