@@ -86,3 +86,33 @@ run) the time points fell from 14,968 to 8,428 accepted and the Newton iteration
 44,549. The count error over the four corners is 0.80, 0.72, 0.70 and 0.88 counts against 0.71,
 0.71, 0.78 and 0.74 before. The counts move by one where a pulse edge falls close to a clock
 edge, which the 2-count limit allows for.
+
+
+## Check after the onset store fix
+
+The replica comparator is now held in reset through blank (see the note on the onset store at
+power-up), which was the state that the failed reltol=1e-5 run at ss_cold had started in. With
+it, the pwm bench at ss_cold at reltol=1e-5 (Sparse, no xtrtol) ran through, on commit d154a43
+with only the `[spice]` table changed, against the chosen setting on the same commit:
+
+| figure at ss_cold | chosen setting | reltol 1e-5 | difference |
+| --- | --- | --- | --- |
+| duty at code 0 (%) | 0.6586 | 0.6536 | 0.0050% of the period |
+| duty at code 511 (%) | 99.48 | 99.482 | 0.002% |
+| step 255 to 256 (%) | 0.596 | 0.5984 | 0.0024% |
+| duty error (%) | 0.8056 | 0.805 | 0.0006% |
+| end steps (LSB) | 1.035 to 1.126 | 1.041 to 1.120 | 0.006 LSB |
+
+The trim code was 18 in both. The whole bench was then compared at tt and ss_cold on commit
+6d386cb (the ramp source with its start-up pull-down, the previous vdd monitor), each corner in
+one `signoff sim ... whole` at each setting:
+
+| whole bench | chosen setting | reltol 1e-5 | largest change of one period's duty |
+| --- | --- | --- | --- |
+| tt, duty error (%) | 1.0430 | 1.0397 | 0.005% of the period |
+| ss_cold, duty error (%) | 1.3108 | 1.3062 | 0.005% of the period |
+
+The largest change counts the periods that the error is taken over. Period 29, whose threshold
+was integrated over the two periods around the missing edge and which the error leaves out,
+moved by 0.06% at tt and 0.10% at ss_cold. The trim code was 18 at every run. Every figure that
+a row judges therefore moves by well under the 0.05% of the period that we allow for accuracy.
