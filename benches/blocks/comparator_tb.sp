@@ -60,12 +60,14 @@ Iramp4 0 ramp4 pwl(0 0 {t_release} 0 {t_release + 0.1n} 10u {t_release + 0.9 / 5
 Cramp4 ramp4 0 0.2p
 XMr4 ramp4 rst4 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
-* static trip point
+* static trip point and the top of the input range
 * A fifth comparator on its own threshold sees the input creep through vth_c at 0.05 mV/ns from
-* 8 mV below it. The creep follows the held threshold, kicks included, and its lag adds about
-* 0.2 mV.
+* 8 mV below it, then rise at 1 mV/ns to 0.15 V above it. The input follows the held threshold,
+* kicks included, and the lag of the creep adds about 0.2 mV.
 .param creep_start={t_release + 10n}
-Bcreep creep_src 0 v=v(vth_c) - 8m + 0.05e6 * max(time - creep_start, 0)
+.param creep_end={creep_start + 320n}
+Bcreep creep_src 0 v=v(vth_c) + min(0.05e6 * min(max(time - creep_start, 0), 320e-9)
++ + 1e6 * max(time - creep_end, 0) - 8m, 0.15)
 Rcreep creep_src creep 1k
 Ccreep creep 0 0.2p
 
@@ -159,6 +161,12 @@ let offset_mv = (vc5 - vt5) * 1e3
 let lag_1mv_ns = delay_1mv_ns - offset_mv
 echo "offset_mv = $&offset_mv"
 echo "lag_1mv_ns = $&lag_1mv_ns"
+
+* done must stay high from 5 ns after the trip until the input has reached vth + 0.15 V
+let t_top = t_release + 10e-9 + 320e-9 + 160e-9
+let t_after = to5 + 5e-9
+meas tran range_top_v min v(out5) from=$&t_after to=$&t_top
+echo "range_top_v = $&range_top_v"
 
 * supply current with the ramp below the threshold
 let t_quiet_start = t_release + 20e-9
