@@ -92,10 +92,12 @@ Results
        (0.20 us at ss_cold), start-up pull-down in operation at most 0.0005% of I_ref
      - works everywhere, after the start-up pull-down and the four-times diode described below
    * - comparator
-     - power 18 to 30 uW; delay at 1 mV/ns from -0.6 to 8.4 ns
-     - not trusted: the bench releases its ramps 10 ns after the start, while the comparator
-       closes its offset store only about 8 ns into a reset, so the offset is not stored before
-       the first decision (hence a negative delay at ff_hot). Listed in signoff/pending.
+     - power 16.9 to 38.5 uW; static offset after the store -4.8 to -0.4 mV; lag behind a
+       1 mV/ns ramp 3.5 to 7.3 ns (longest at ss_cold_rc_low), 1.6 to 3.4 ns of delay at
+       50 mV/ns; done holds up to 0.15 V above vth
+     - works everywhere; the lag misses the architecture's 2 ns at every corner (signoff/pending,
+       doc/notes/comparator-delay.md). The bench now releases its ramps after a whole offset
+       store on a held threshold, and separates the lag from the static offset.
    * - ramp (ramp_source, cap_array, period_ref)
      - vth 0.23 to 0.61 V, within 0.13% from one period to the next
      - works everywhere

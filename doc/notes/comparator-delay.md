@@ -45,7 +45,9 @@ weighted by the kit's mismatch constants, gave the offset spread of the old desi
 1.4 mV (the matching bench read 1.79 mV), with M4 at 1.0 mV, MN2 at 0.5 mV, M3 and the hold
 device at 0.45 mV each and each input device at about 0.37 mV.
 
-## Design
+## Faster variant
+
+The variant of attempt 3 below changes the comparator as follows.
 
 | change | reason |
 | --- | --- |
@@ -55,7 +57,7 @@ device at 0.45 mV each and each input device at about 0.37 mV.
 | tail 2.5 times the bias diode instead of 2 times | 11.5 uA at tt, the first stage now has its full current |
 | minimum cascode on MN2, gate on vdd | keeps the swing of out2 off out1 |
 
-The comparator takes 30.8 uW at tt in the testbench, against 26.4 uW before, and 45.0 uW at
+The variant takes 30.8 uW at tt in the testbench, against 26.4 uW before, and 45.0 uW at
 ff_hot (38.5 uW before). The second stage draws current only around the crossing, so that
 figure is the tail and the bias diode.
 
@@ -80,10 +82,10 @@ sigma at the lowest threshold.
 
 | attempt | change | delay_1mv_ns | offset_mv | lag_1mv_ns | offset sigma |
 | --- | --- | --- | --- | --- | --- |
-| 0 | old design (commit ba93619 with this testbench) | 1.45, 3.95, 3.18, -1.14 | -2.73, -1.40, -1.80, -4.83 | 4.17, 5.35, 4.98, 3.70 | 1.79 mV |
-| 1 | the first four rows of the design table (commit 6c61050) | 2.19, 3.70, 2.68, 0.27 | -0.54, 0.01, -0.80, -2.28 | 2.73, 3.69, 3.48, 2.55 | 2.04 mV |
+| 0 | present design | 1.45, 3.95, 3.18, -1.14 | -2.73, -1.40, -1.80, -4.83 | 4.17, 5.35, 4.98, 3.70 | 1.79 mV |
+| 1 | the first four rows of the variant's table | 2.19, 3.70, 2.68, 0.27 | -0.54, 0.01, -0.80, -2.28 | 2.73, 3.69, 3.48, 2.55 | 2.04 mV |
 | 2 | 1 with a store switch of 0.42 um, no dummy and a 200 fF hold capacitor | 1.95, 3.37, 2.15, 1.40 | -0.98, -0.20, -1.28, -1.19 | 2.92, 3.57, 3.42, 2.59 | 2.90 mV, missed |
-| 3 | 1 with the cascode on MN2 (the design, commit 175ecc0) | 2.12, 3.66, 2.74, 0.21 | -0.44, 0.18, -0.58, -2.22 | 2.56, 3.47, 3.32, 2.43 | 2.07 mV |
+| 3 | 1 with the cascode on MN2 (the whole variant) | 2.12, 3.66, 2.74, 0.21 | -0.44, 0.18, -0.58, -2.22 | 2.56, 3.47, 3.32, 2.43 | 2.07 mV |
 
 The same change on attempt 1 with the pair still at L 0.5 gave 2.79 mV in the matching bench,
 so it is the larger hold capacitor, not the faster pair, that raised the spread in attempt 2. We
@@ -110,11 +112,11 @@ ramp_source, with a 150 ns store, and gives the lag at tt and ss_cold.
 More tail current alone does little, because the second stage, whose current follows the bias
 diode, then sets the lag, and the offset moves. Shorter devices on out1 buy speed only at the price of the matching row.
 
-## Result
+## The variant at the crossing corners
 
 `signoff sim benches/crossings/crossings.toml comparator --corner
 tt,ss_cold,ss_hot,ff_hot,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_rc_low,ff_hot_rc_high -j 2`
-on commit 175ecc0 with the testbench of the next commit gave the table below (schematic). Delays
+on the variant with the present testbench gave the table below (schematic). Delays
 are in ns. Done stayed at vdd from 5 ns after the trip until the input reached 0.15 V above vth
 at every corner, and its first rising edge after the release came within -0.2 to 5.9 ns of the
 crossing in every case, so the input range holds.
@@ -141,14 +143,14 @@ and the kit's corner shift of Vth depends on W, so the stored current moves with
 the balance point M4 carried 1.75 uA and the hold device 2.36 uA at ss_cold, and 4.21 and 3.36 uA
 at ff_hot. Drawing M3 as two separate devices of 0.42 might take most of this out, as it did for
 the diode of ramp_source, but it was not tried. The matching bench
-on the same commit gave an offset sigma of 2.07 mV at 0.22 V and 2.01 mV at 0.4 V
+on the variant gave an offset sigma of 2.07 mV at 0.22 V and 2.01 mV at 0.4 V
 (`signoff sim signoff/tauheat.toml matching --corner tt --samples 20 -j 2`).
 
-## Whole circuit
+## The variant in the whole circuit
 
-`signoff sim signoff/tauheat.toml pwm --corner tt -j 1` and the same at ss_cold on commit
-175ecc0 (schematic with the extracted array) gave the figures below, with the old design's from
-the README beside them. Every row holds. The other benches of signoff/tauheat.toml (whole, power,
+`signoff sim signoff/tauheat.toml pwm --corner tt -j 1` and the same at ss_cold on the variant
+(schematic with the extracted array) gave the figures below, with the old design's from
+run C3 of the README beside them. Every row holds. The other benches of signoff/tauheat.toml (whole, power,
 mismatch, testmode, supply, heater) and the pwm bench at ss_hot and ff_hot were not run on the new
 comparator.
 
@@ -162,6 +164,39 @@ comparator.
 
 The step at tt rose from 0.23% to 0.41%, within the 0.65% that half a trim step allows near mid
 trim.
+
+## Present design at the crossing corners
+
+The same command on the present comparator (schematic) gave the table below. Done stayed at vdd
+up to 0.15 V above vth at every corner.
+
+| corner | vth | 1 mV/ns | 1.5 mV/ns | 5 mV/ns | 50 mV/ns | offset | lag at 1 mV/ns | power |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 0.377 V | 1.45 | 2.22 | 2.88 | 1.84 | -2.73 mV | 4.17 | 26.4 uW |
+| ss_cold | 0.232 V | 3.95 | 4.21 | 3.94 | 2.26 | -1.40 mV | 5.35 | 17.3 uW |
+| ss_hot | 0.244 V | 3.18 | 3.65 | 3.80 | 2.29 | -1.80 mV | 4.98 | 18.7 uW |
+| ff_hot | 0.601 V | -1.14 | 0.34 | 2.02 | 1.58 | -4.83 mV | 3.69 | 38.5 uW |
+| ff_hot_low | 0.440 V | 2.53 | 3.21 | 3.41 | 2.06 | -2.01 mV | 4.54 | 21.8 uW |
+| sf_cold | 0.317 V | 5.39 | 5.27 | 4.31 | 2.31 | -0.35 mV | 5.74 | 16.9 uW |
+| fs_cold | 0.299 V | 2.65 | 3.28 | 3.53 | 2.14 | -2.10 mV | 4.75 | 19.4 uW |
+| sf_hot | 0.450 V | -0.27 | 0.93 | 2.28 | 1.66 | -4.05 mV | 3.77 | 33.7 uW |
+| fs_hot | 0.430 V | -0.72 | 0.58 | 2.27 | 1.75 | -4.21 mV | 3.49 | 36.2 uW |
+| ss_cold_rc_low | 0.429 V | 6.55 | 6.77 | 5.83 | 3.40 | -0.79 mV | 7.34 | 19.1 uW |
+| ff_hot_rc_high | 0.326 V | -0.13 | 1.02 | 2.36 | 1.67 | -3.68 mV | 3.56 | 30.5 uW |
+
+## Decision
+
+We keep the present comparator. The variant cuts the lag by about a third (2.2 to 3.9 ns against
+3.5 to 7.3 ns over the 11 corners), but it still misses 2 ns at every sign-off corner, and it
+leaves the offset spread at 2.07 mV against the 2.2 mV of the project's matching row. A sigma
+taken from 20 samples is uncertain by about 16%, so a margin of 6% could be lost to a different
+draw, while the present 1.79 mV keeps 19%. The lag itself costs no specification row. At code 0
+the onset replica's ramp is about as steep as the main ramp, so the two comparators' lags
+largely cancel there, the trim takes out the mean of the rest, the part that varies with the
+code is inside the measured duty error, and the pwm bench meets every row at the four
+corners with the present design (run C3 of the README). The variant's step at tt also rose from
+0.23% to 0.41%. The architecture's 2 ns therefore stays open in signoff/pending with both
+designs' figures.
 
 ## What is left
 
