@@ -82,8 +82,11 @@ sign-off run that the README's results table names, at tt unless a row says othe
    * - m4
      - Comparator delay against its power share.
      - minor
-     - Two stages at 10 uA each, the model to carry t_x against slope.
-     - model bench, not built yet (pending)
+     - Two stages at 10 uA each, the model to carry t_x against slope. A faster variant was
+       tried and not adopted (doc/notes/comparator-delay.md).
+     - comparator block bench at the 11 crossing corners (doc/crossings.rst): lag 3.5 to 7.3 ns
+       behind a 1 mV/ns ramp against the architecture's 2 ns (pending), 16.9 to 38.5 uW; the
+       model bench is not built yet (pending)
    * - m5
      - PMOS input pair out of range at a high threshold.
      - minor
