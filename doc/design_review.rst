@@ -22,7 +22,7 @@ sign-off run that the README's results table names, at tt unless a row says othe
        integration, after it has left the mux, and the ramp is reset at every edge.
      - whole bench (reset held 10 periods, edge 28 missing): the first period after blank reads
        20.56% at code 100 and the periods after the missing edge are right again; duty error
-       1.07% in run C3
+       1.04% in run C5
    * - R2
      - Without vdd the level shifter keeps its last state and the heater stays on.
      - serious
@@ -39,8 +39,8 @@ sign-off run that the README's results table names, at tt unless a row says othe
      - serious
      - The drawn array is simulated from its extraction, and the pulse starts at the onset of
        a replica ramp that follows D(0) (row D1).
-     - pwm bench in run C3 (extracted array): duty at code 0 is 0.68 to 1.18% and at code 511
-       98.99 to 99.45% over the four corners; every end step is 1.00 to 1.13 LSB. The drawn array
+     - pwm bench in run C5 (extracted array): duty at code 0 is 0.66 to 1.17% and at code 511
+       99.00 to 99.48% over the four corners; every end step is 1.01 to 1.13 LSB. The drawn array
        has p of 10.1 to 12.9 units, and the onset now comes from a replica ramp (row D1)
    * - R4
      - CI over its time target.
@@ -56,24 +56,24 @@ sign-off run that the README's results table names, at tt unless a row says othe
      - Toggle flip-flops on both heat_on edges ahead of the synchronisers, shift-out on
        saturation.
      - testmode bench at codes 0, 128, 384 and 511, two tclk phases, code 0 right after 511:
-       count error 0.43 to 0.74 over the four corners in run C3, after the fix of row D3
+       count error 0.70 to 0.88 over the four corners in run C5, after the fix of row D3
    * - R6
      - done used as a level gives a spurious pulse when invert changes.
      - serious
      - The crossing is the first rising edge of done after the release, held in a flip-flop
        that settle clears. invert and blank are taken at the onset.
-     - whole bench, codes 100/300 and 255/256: 20.56 to 20.60% at 100 and 58.23% at 300 in run C3, no
+     - whole bench, codes 100/300 and 255/256: 20.49 to 20.57% at 100 and 58.28% at 300 in run C5, no
        spurious pulse
    * - m1
      - Overhead at code 256 above the first estimate.
      - minor
      - Switch of 400 um, budget 260 uW.
-     - power bench: 261 uW in run C3, with the onset replica's comparator and source
+     - power bench: 266 uW in run C5, with the onset replica's comparator and source
    * - m2
      - Trim step residual 0.81% at the low end of the trim.
      - minor
      - None needed within the 1% limit.
-     - pwm bench step_pct: 0.09 to 0.54% over the four corners in run C3
+     - pwm bench step_pct: 0.03 to 0.60% over the four corners in run C5
    * - m3
      - A constant p hides the code-dependent bottom-plate load.
      - minor
@@ -91,7 +91,7 @@ sign-off run that the README's results table names, at tt unless a row says othe
      - PMOS input pair out of range at a high threshold.
      - minor
      - pfet_01v8_lvt pair, threshold about 0.4 V at tt (0.385 V seen in the first run).
-     - pwm bench in run C3: duty error 0.83% at ss_cold and 1.22% at ff_hot; ramp block bench
+     - pwm bench in run C5: duty error 0.80% at ss_cold and 1.20% at ff_hot; ramp block bench
        at the crossings (doc/crossings.rst): vth 0.23 to 0.61 V
    * - m6
      - Level shifter weakest at sf, -20 C, 1.62 V and 5.5 V.
@@ -103,14 +103,14 @@ sign-off run that the README's results table names, at tt unless a row says othe
      - Charge sharing onto the fresh reference costs 1 to 2% of gain.
      - minor
      - The trim absorbs it.
-     - trim search in every bench: trim 17 to 19 over the four corners in run C3
+     - trim search in every bench: trim 17 to 19 over every bench and sample in run C5
    * - m8
      - Offset scales with c + p.
      - minor
      - The comparator stores its offset while the ramp is reset, and ramp_source hangs every
        source from one gate in strong inversion (doc/notes/mismatch-spread.md).
-     - matching bench over 20 samples in run C3: current ratio sigma 0.62%, offset sigma 1.21 mV
-       at 0.22 V; mismatch bench: duty sigma 0.105% at code 128, no trim on a rail
+     - matching bench over 20 samples in run C5: current ratio sigma 0.60%, offset sigma 1.79 mV
+       at 0.22 V; mismatch bench: duty sigma 0.096% at code 128, no trim on a rail
    * - S1
      - The settle pulse could discharge the capacitor that is about to serve if phase moves late.
      - serious
@@ -123,13 +123,13 @@ sign-off run that the README's results table names, at tt unless a row says othe
      - serious
      - The references are held discharged only while rst_n is low. Phase, settle and the
        integrations run during the blanked periods.
-     - whole bench, first period after blank: 20.56% at code 100 in run C3
+     - whole bench, first period after blank: 20.49% at code 100 in run C5
    * - S3
      - End codes lost when D(0) − t_onset is shorter than what the output chain passes.
      - serious
      - Project rows end_steps_min and end_steps_max on the duty steps at codes 0 to 4 and
        507 to 511.
-     - pwm bench: 1.00 to 1.13 LSB over the four corners in run C3
+     - pwm bench: 1.01 to 1.13 LSB over the four corners in run C5
    * - F1
      - At ss_cold the pwm bench lost whole periods: done rose but the crossing flag never set,
        because the default reltol stepped over the flip-flop.
@@ -142,13 +142,13 @@ sign-off run that the README's results table names, at tt unless a row says othe
      - serious
      - One gate for every source of ramp_source in strong inversion, and a comparator that
        stores its offset during the ramp reset.
-     - matching and mismatch benches in run C3 (row m8)
+     - matching and mismatch benches in run C5 (row m8)
    * - F3
      - A pulse's tail counted in the next duty window at a change between the halves.
      - serious
      - Each pulse is measured between its own heater edges, with a known-answer test for a
        change from the lower to the upper half (tests/cases/duty_halves.sp).
-     - make test; whole bench 1.07% in run C3
+     - make test; whole bench 1.04% in run C5
    * - F4
      - CI and the whole bench over their time budgets.
      - serious
@@ -166,7 +166,7 @@ sign-off run that the README's results table names, at tt unless a row says othe
      - serious
      - The onset comes from a replica ramp: a copy of I_ref into one MIM unit, compared with
        vth by a second comparator, so it follows (C_onset/C_ref)·T like D(0).
-     - pwm bench in run C3: duty at code 0 0.68 to 1.18%; doc/notes/replica-onset.md
+     - pwm bench in run C5: duty at code 0 0.66 to 1.17%; doc/notes/replica-onset.md
    * - D2
      - Coupling between bottom-plate nets made the 63-to-64 step 1.91 LSB and the 0-to-1 step
        1.37 LSB on the first drawing.
@@ -179,7 +179,7 @@ sign-off run that the README's results table names, at tt unless a row says othe
        pulse (code 511 at ss_cold, 2.7 ns gap).
      - serious
      - Two edges in one cycle are read against the level before them.
-     - testmode bench in run C3: count error 0.43 to 0.74; doc/notes/test-counter-gap.md
+     - testmode bench in run C5: count error 0.70 to 0.88; doc/notes/test-counter-gap.md
    * - D4
      - After power-up the shared source gate took about 4.8 us to settle at ss_cold.
      - minor

@@ -34,58 +34,74 @@ and a 200 MHz test-mode counter are SystemVerilog.
 
 ## Results
 
-The figures below come from run C3: `.ci/run` on a clean clone of commit 9bcff34 with an empty
+The figures below come from run C5: `.ci/run` on a clean clone of commit a594923 with an empty
 HOME, which ran `signoff run` on signoff/cap_array.toml and signoff/tauheat.toml on 8 cores.
 The drawn core, cap_array, is simulated from its extraction in every bench, and every other block
 from its schematic. Each bench searches its own trim code first. Every run used reltol=1e-4
-with the KLU solver and xtrtol=3 (doc/notes/simulation-accuracy.md).
+with the KLU solver and xtrtol=3, and doc/notes/simulation-accuracy.md shows that reltol=1e-5
+moves the pwm figures at ss_cold and the whole bench at tt and ss_cold by 0.005% of the period or
+less.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | state |
 | --- | --- | --- | --- | --- | --- | --- |
-| whole-circuit duty error (whole bench) | ≤ 2% | 1.07% | | | | met |
-| duty error at codes 64 to 448 (pwm) | ≤ 2% | 1.05% | 0.83% | 0.93% | 1.22% | met |
-| duty at code 0 (pwm) | ≤ 2% | 0.90% | 0.68% | 0.69% | 1.18% | met |
-| duty at code 0, stretch (pwm) | ≤ 0.5% | 0.90% | 0.68% | 0.69% | 1.18% | missed |
-| duty at code 511 (pwm) | ≥ 98% | 99.24% | 99.45% | 99.42% | 98.99% | met |
-| step from 255 to 256 (pwm, extracted array) | ≤ 1% | 0.23% | 0.54% | 0.40% | 0.09% | met |
-| end-code steps, least (pwm) | ≥ 0.5 LSB | 1.00 | 1.01 | 1.05 | 1.00 | met |
-| end-code steps, most (pwm) | ≤ 1.5 LSB | 1.13 | 1.12 | 1.13 | 1.10 | met |
+| whole-circuit duty error (whole bench) | ≤ 2% | 1.04% | | | | met |
+| duty error at codes 64 to 448 (pwm) | ≤ 2% | 1.02% | 0.80% | 0.91% | 1.20% | met |
+| duty at code 0 (pwm) | ≤ 2% | 0.89% | 0.66% | 0.67% | 1.17% | met |
+| duty at code 0, stretch (pwm) | ≤ 0.5% | 0.89% | 0.66% | 0.67% | 1.17% | missed |
+| duty at code 511 (pwm) | ≥ 98% | 99.26% | 99.48% | 99.44% | 99.00% | met |
+| step from 255 to 256 (pwm, extracted array) | ≤ 1% | 0.12% | 0.60% | 0.33% | 0.03% | met |
+| end-code steps, least (pwm) | ≥ 0.5 LSB | 1.02 | 1.05 | 1.05 | 1.01 | met |
+| end-code steps, most (pwm) | ≤ 1.5 LSB | 1.11 | 1.11 | 1.13 | 1.09 | met |
 | heater node when on (heater, 85 C, four supply pairs) | ≤ 0.25 V | | | 0.037 V | | met |
-| overhead at code 256 (power) | ≤ 350 µW | 261 µW | | | | met |
-| duty sigma at code 128 (mismatch, 20 samples) | ≤ 1% | 0.105% | | | | met |
-| test-mode count error (testmode) | ≤ 2 | 0.74 | 0.72 | 0.43 | 0.74 | met |
-| heater current while vdd < 0.7 V (supply, project row) | ≤ 10 µA | | 4.04 µA | | 3.92 µA | met |
-| current ratio sigma (matching, 20 samples, project row) | ≤ 2% | 0.62% | | | | met |
-| comparator offset sigma at 0.22 V (matching, project row) | ≤ 2.2 mV | 1.21 mV | | | | met |
+| overhead at code 256 (power) | ≤ 350 µW | 266 µW | | | | met |
+| duty sigma at code 128 (mismatch, 20 samples) | ≤ 1% | 0.096% | | | | met |
+| test-mode count error (testmode) | ≤ 2 | 0.80 | 0.72 | 0.70 | 0.88 | met |
+| heater current while vdd < 0.7 V (supply, project row) | ≤ 10 µA | | 4.14 µA | | 4.01 µA | met |
+| heater current after a 50 ns loss of vdd (supply, project row) | ≤ 10 µA | | 0.09 µA | | 0.16 µA | met |
+| periods lost after power-up (supply, project row) | 0 | | 0 | | 0 | met |
+| ramp source start-up after vdd (startup, project row) | ≤ 1 µs | 0.26 µs | 0.20 µs | 0.42 µs | 0.37 µs | met |
+| current ratio sigma (matching, 20 samples, project row) | ≤ 2% | 0.60% | | | | met |
+| comparator offset sigma at 0.22 V (matching, project row) | ≤ 2.2 mV | 1.79 mV | | | | met |
 
-The drawn array signs off alone in signoff/cap_array.toml (SIGNOFF PASS in run C3): DRC, LVS,
+The drawn array signs off alone in signoff/cap_array.toml (SIGNOFF PASS in run C5): DRC, LVS,
 its extraction, the carry step from 127 to 128 and the worst measured one-code step, and a
 planted layout fault that LVS and the step row both catch. Its layout is in
-doc/cap_array_layout.png.
+doc/cap_array_layout.png. The planted circuit fault (comparator inputs swapped) is caught by the
+whole bench at tt, which reads a duty error of 50% under it.
 
-The model, the logic bench and flow, the routed logic delays, two of the planted faults and
-the findings of doc/crossings.rst are not done yet. The planted circuit fault
-(comparator inputs swapped) is not caught by its row and stays as a listed miss. Everything that
-is not met or not built is in signoff/pending, which CI prints.
+The model, the logic bench and flow, the routed logic delays and two of the planted faults are
+not done yet. The comparator's lag behind a slow ramp misses the 2 ns of the architecture
+(doc/notes/comparator-delay.md), and the run-time budgets are met only when the times are scaled
+to the machine that they were set on. Everything that is not met or not built is in signoff/pending,
+which CI prints. The block benches at the crossings of the specification's ranges are in
+doc/crossings.rst.
 
-Wall time of each run in C3, with up to eight runs sharing the 8 cores and two more
-simulations outside CI running on the same machine:
+Wall time of each run in C5, with up to eight runs sharing the 8 cores:
 
 | bench | runs | wall time of one run |
 | --- | --- | --- |
-| whole | tt | 385 s |
-| pwm | four corners | 312 to 329 s |
-| testmode | four corners | 293 to 329 s |
-| supply | ss_cold, ff_hot | 241 to 251 s |
-| mismatch | 20 samples at tt | 96 to 122 s |
-| power | tt | 112 s |
-| heater | four supply pairs at ss_hot | 43 to 57 s |
-| matching | 20 samples at tt | 2 to 3 s |
+| whole | tt | 325 s |
+| pwm | four corners | 279 to 316 s |
+| testmode | four corners | 218 to 272 s |
+| supply | ss_cold, ff_hot | 158 to 162 s |
+| mismatch | 20 samples at tt | 98 to 144 s |
+| power | tt | 110 s |
+| heater | four supply pairs at ss_hot | 32 to 37 s |
+| startup | four corners | 6 to 8 s |
+| matching | 20 samples at tt | 2 to 4 s |
 
-Alone on one core, the whole bench took 233 s at tt, set-up included (`signoff sim
-signoff/tauheat.toml whole --corner tt -j 1` on commit 767b3a1), within its budget of 240 s.
-testmode and supply were not timed alone. CI wall time: 931 s for `.ci/run` in C3, which ended SIGNOFF PASS for cap_array and SIGNOFF OPEN
-for tauheat. An earlier clean-clone run of commit e004aa3 gave the same figures, row for row.
+CI wall time: 1063 s for `.ci/run` in C5, which ended SIGNOFF PASS for cap_array and SIGNOFF
+OPEN for tauheat. The planted fault took 254 s of it.
+
+User time of one run at tt, six runs sharing the 8 cores (`bash -c 'time signoff sim
+signoff/tauheat.toml BENCH --corner tt -j 1'` on the circuit of commit a594923, supply at
+ss_cold): whole 312 s, pwm 299 s, testmode 234 s, supply 135 s and a mismatch sample 110 s. The
+budgets are 240 s for a run and 90 s for a sample. The same whole run of commit 767b3a1, which
+took 233 s alone in an earlier session, took 345 s here, so this machine runs about 1.5 times
+slower than the one that the budgets were set on.
+
+The notes also cite run C3, `.ci/run` on a clean clone of commit 9bcff34 (931 s), which
+came before the ramp source's start-up pull-down, the onset store fix and the new vdd monitor.
 
 ## Running it
 
