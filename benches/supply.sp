@@ -4,8 +4,8 @@
 * the heater on and restored while vhv stays up, and at last vhv is taken down and brought up
 * again with vdd present. The supplies ramp in 0.5 us, and vdd falls in 50 ns, the fastest fall
 * that the vdd monitor holds at every crossing corner of the output stage's own supply
-* testbench, which also runs falls of 200 ns and 1 us. The current does not depend on the trim, so the bench runs at
-* mid trim with no search.
+* testbench, which also runs falls of 200 ns and 1 us. The current does not depend on the trim,
+* so the bench runs at mid trim with no search.
 .param period=500n first_edge=50n ramp=500n fall=50n t_logic=1.5n
 * Reset is held 1 us after vdd is up, the hold that ramp_source needs to settle. The logic then
 * takes two edges to leave reset and blanks two periods, and vdd is lost after four live periods.
@@ -147,6 +147,7 @@ let powerup_lost_periods = {$transient}.powerup_lost_periods
 if heater_on_ma lt 5
   echo "Error: the heater is not on when vdd is lost"
   let heater_off_ua = 1e6
+  let vdd_lost_ua = 1e6
 end
 
 echo "heater_on_ma = $&heater_on_ma"
