@@ -64,9 +64,8 @@ The trim code was 18 in both. At ss_cold the same reltol=1e-5 run never saw the 
 any period (the trim search found no onset from period 5 on and the bench stopped with an
 error), while the chosen setting gives every figure there (run C3). The cause has not been
 found: it may be the replica comparator's first offset store after the operating point, which
-could settle differently at the tighter setting, or the Sparse solver. Until it is found the
-accuracy of the ss_cold figures is not shown on the final design, and signoff/pending lists it.
-The whole bench was not compared at ss_cold.
+could settle differently at the tighter setting, or the Sparse solver. The next section
+shows the check once the onset store was fixed.
 
 ## Step limit of the supply bench and the tester clock
 

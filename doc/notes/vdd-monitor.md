@@ -226,12 +226,14 @@ figures from the same benches on a copy of this tree with the previous level_shi
 the supply bench the heater current while vdd is low is set by the vhv power-up, and the loss of
 vdd itself gives 0.009 uA at ss_cold and 0.054 uA at ff_hot.
 
-The supply bench loses vdd in 1 us. We ran copies of its ss_cold and ff_hot decks from run
-supply_c1 with the fall set to 50 ns (outside CI, schematic). Read point by point, the heater
-current while vdd is below 0.7 V after the loss is 0.092 uA at ss_cold and 0.161 uA at ff_hot,
-and 0.009 and 0.048 uA while vdd comes back. The heater turns off at vdd of 1.24 and 1.06 V. The bench's own 20 ns average reads 1085 and
-3789 uA there, because a window that ends below 0.7 V starts while the heater is still on. A
-fast fall in that bench must therefore be read point by point.
+The supply bench lost vdd in 1 us when this monitor went in. We ran copies of its ss_cold and
+ff_hot decks from run supply_c1 with the fall set to 50 ns (outside CI, schematic). Read point by
+point, the heater current while vdd is below 0.7 V after the loss was 0.092 uA at ss_cold and
+0.161 uA at ff_hot, and 0.009 and 0.048 uA while vdd came back. The heater turned off at vdd of
+1.24 and 1.06 V. The bench's own 20 ns average read 1085 and 3789 uA there, because a window
+that ends below 0.7 V starts while the heater is still on. The supply bench now loses vdd in
+50 ns and reads that window point by point, and in run C5 of the README its rows give 0.09 uA at
+ss_cold and 0.16 uA at ff_hot after the loss (heater_off_fast_vdd_loss).
 
 The output bench (`signoff sim benches/crossings/crossings.toml output` at the 11 corners on
 commit 6d21379, run output_c1, schematic) gives delays from pwm to the heater node of 0.87 to
