@@ -91,7 +91,9 @@ Wall time of each run in C5, with up to eight runs sharing the 8 cores:
 | matching | 20 samples at tt | 2 to 4 s |
 
 CI wall time: 1063 s for `.ci/run` in C5, which ended SIGNOFF PASS for cap_array and SIGNOFF
-OPEN for tauheat. The planted fault took 254 s of it.
+OPEN for tauheat. The planted fault took 254 s of it. Run C6, the same on a clean clone of
+commit aaeb48d (which changes the supply bench's error path and the documents), gave every
+figure equal to C5 with the same verdicts, in 1240 s.
 
 User time of one run at tt, six runs sharing the 8 cores (`bash -c 'time signoff sim
 signoff/tauheat.toml BENCH --corner tt -j 1'` on the circuit of commit a594923, supply at
