@@ -3,10 +3,10 @@
 * The bench sets first_period and last_period (clock edge numbers), and heater_delay, the time
 * from an onset to the heater's falling edge when a lower-half pulse starts there (the trim
 * search measures it). A circuit that gives no lower-half pulse still gets its duty measured, and
-* the split below then falls on the onset itself. Each pulse is measured between its own edges through vhv/2 and belongs to
-* the period of the tap before its falling edge, so an upper-half pulse keeps its tail past the
-* next tap. duty_pct[k] is the on time of period first_period + k over one clock period. The last
-* period may end with the data, as long as its pulse does.
+* the split below then falls on the onset itself. Each pulse is measured between its own edges
+* through vhv/2 and belongs to the period of the tap before its falling edge, so an upper-half
+* pulse keeps its tail past the next tap. duty_pct[k] is the on time of period first_period + k
+* over one clock period. The last period may end with the data, as long as its pulse does.
 *
 * An upper-half pulse followed by a lower-half code has no edge between the two, because the
 * heater stays on through the tap. A pulse still on merge_margin after the next tap's turn-on

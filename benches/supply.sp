@@ -135,7 +135,8 @@ let powerup_ua = vecmax(off_ua * ((window_end lt vdd_down) + (window_end gt vdd_
 
 * The loss of vdd is read point by point on the print grid. vdd falls through 0.7 V within
 * 20 ns of the heater turning off, so an average over 20 ns would mix in the on current.
-let vdd_lost_ua = vecmax(1e6 * abs(i(vheater)) * (v(vdd) lt 0.7) * (time ge vdd_down) * (time le vdd_back + ramp))
+let loss_window = (time ge vdd_down) * (time le vdd_back + ramp)
+let vdd_lost_ua = vecmax(1e6 * abs(i(vheater)) * (v(vdd) lt 0.7) * loss_window)
 let heater_off_ua = powerup_ua
 if vdd_lost_ua gt heater_off_ua
   let heater_off_ua = vdd_lost_ua
