@@ -93,7 +93,9 @@ Wall time of each run in C5, with up to eight runs sharing the 8 cores:
 CI wall time: 1063 s for `.ci/run` in C5, which ended SIGNOFF PASS for cap_array and SIGNOFF
 OPEN for tauheat. The planted fault took 254 s of it. Run C6, the same on a clean clone of
 commit aaeb48d (which changes the supply bench's error path and the documents), gave every
-figure equal to C5 with the same verdicts, in 1240 s.
+figure equal to C5 with the same verdicts, in 1240 s. Run C7, on a clean clone of commit 2d36b44
+in /tmp, did the same in 978 s (its lock check was not applicable there, because the shared
+folder that it compares with lies beside the project's own folder).
 
 User time of one run at tt, six runs sharing the 8 cores (`bash -c 'time signoff sim
 signoff/tauheat.toml BENCH --corner tt -j 1'` on the circuit of commit a594923, supply at
