@@ -3,9 +3,10 @@
 * bench timing and defaults; a bench overrides them after this include
 * Edges 1 to 3 release the reset synchroniser and start the blank count, and no threshold of their
 * periods is used, so they come 50 ns apart ahead of edge 4. Edge K from 4 on is at first_edge +
-* (K - 1) x period, and period 4 is the first whole one, whose integration gives the threshold of
-* period 5.
+* (K - 1) x period. Periods 3, 4 and 5 are blank. Period 4 is the first whole one, the comparators
+* store their offsets at its threshold through period 5, and edge 6 is the first live one.
 .param period=500n first_edge={200n - 3 * period}
+.param search_first=6 search_periods=5
 .param t_release=2 t_reassert=1 gap=0 gap_edge=30 t_logic=1.5n
 .param trim=16 code_all=0
 .param search_code=255
@@ -70,9 +71,11 @@ Ctest_en test_en 0 5f
 * code pins, one code a period
 .include $ROOT/benches/code_sources.spice
 
-* edges 5 to 7 belong to the trim search
-.param code5={search_code} code6={search_code} code7={search_code}
-.csparam vdd_level={vdd}
+* edges 6 to 10 belong to the trim search
+.param code6={search_code} code7={search_code} code8={search_code} code9={search_code}
++ code10={search_code}
+.csparam vdd_level={vdd} logic_half={vdd / 2} trim_start={trim}
+.csparam search_first={search_first} search_periods={search_periods}
 
 * trim pins, static
 Vtrim0 trim0 0 {vdd * codebit(trim, 0)}

@@ -9,13 +9,13 @@
 .control
 set num_threads=1
 save v(heat)
-let tstop = first_edge + 4.9 * period
+let tstop = first_edge + 5.9 * period
 tran 1n $&tstop
 
-* edge 5 is the first unblanked one, and the pulse runs from its crossing to edge 6
-let settled = first_edge + 4.2 * period
-let before_edge6 = first_edge + 4.8 * period
-meas tran von_v avg v(heat) from=$&settled to=$&before_edge6
+* edge 6 is the first unblanked one, and the pulse runs from its crossing to edge 7
+let settled = first_edge + 5.2 * period
+let before_edge7 = first_edge + 5.8 * period
+meas tran von_v avg v(heat) from=$&settled to=$&before_edge7
 .endc
 
 .end

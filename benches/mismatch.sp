@@ -5,15 +5,15 @@
 
 .control
 save v(heat) v(vhv) v(xcore.xpulse.onset)
-* the transient ends 0.6 period after edge 9, once the code 128 pulse of period 9 is over
-let tstop = first_edge + 8.6 * period
+* the transient ends 0.6 period after edge 12, once the code 128 pulse of period 12 is over
+let tstop = first_edge + 11.6 * period
 .endc
 
 .include $ROOT/benches/trim_search.inc
 
 .control
-let first_period = 8
-let last_period = 9
+let first_period = 11
+let last_period = 12
 .endc
 
 .include $ROOT/benches/duty_per_period.inc

@@ -5,14 +5,14 @@
 
 .control
 save v(heat) v(vhv) v(vdd) i(vdd) i(vhv) i(vheater) v(xcore.xpulse.onset)
-let tstop = first_edge + 9.1 * period
+let tstop = first_edge + 12.1 * period
 .endc
 
 .include $ROOT/benches/trim_search.inc
 
 .control
-let first_period = 8
-let last_period = 9
+let first_period = 11
+let last_period = 12
 .endc
 
 .include $ROOT/benches/duty_per_period.inc

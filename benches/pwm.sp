@@ -2,37 +2,56 @@
 
 .include $ROOT/benches/harness.spice
 
-* one code a period from edge 8, after the trim search
-* The upper-half codes come first, so the run ends with the lower-half pulse of edge 23 and needs
-* no edge 24. The 448 pulse runs on into the 64 pulse and is split at the tap of edge 16.
-.param code8=256 code9=320 code10=507 code11=508 code12=509 code13=510 code14=511 code15=448
-+ code16=64 code17=192 code18=255 code19=0 code20=1 code21=2 code22=3 code23=4
+* one code a period from edge 11, after the trim search
+* The upper-half codes come first, so the last data pulse is the lower-half one of edge 26. The
+* 448 pulse runs on into the 64 pulse and is split at the tap of edge 19. Edge 27 repeats the first
+* live period, code 255 at the starting trim, so that the first pulse after blank can be held to a
+* later one.
+.param code11=256 code12=320 code13=507 code14=508 code15=509 code16=510 code17=511 code18=448
++ code19=64 code20=192 code21=255 code22=0 code23=1 code24=2 code25=3 code26=4 code27={search_code}
 
 .control
 save v(heat) v(vhv) v(xcore.xpulse.onset)
-let tstop = first_edge + 22.1 * period
+let tstop = first_edge + 26.6 * period
+let repeat_stop = first_edge + 25.8 * period
+stop when time = $&repeat_stop
 .endc
 
 .include $ROOT/benches/trim_search.inc
 
+* the starting trim again for edge 27
 .control
-let first_period = 8
-let last_period = 23
+let bit = 0
+while bit lt 5
+  let level = vdd_level * trimbit(trim_start, bit)
+  alter vtrim$&bit dc = $&level
+  let bit = bit + 1
+end
+resume
+let first_period = search_first
+let last_period = 27
 .endc
 
 .include $ROOT/benches/duty_per_period.inc
 
 .control
 let lsb_pct = 100 / 512
-let duty0_pct = duty_pct[11]
-let duty511_pct = duty_pct[6]
-let step_pct = abs(duty_pct[0] - duty_pct[10])
+let first = -search_first
+let duty0_pct = duty_pct[first + 22]
+let duty511_pct = duty_pct[first + 17]
+let step_pct = abs(duty_pct[first + 11] - duty_pct[first + 21])
+
+* the first live pulse against the same code and trim at edge 27
+let first_pulse_lsb = abs(duty_pct[0] - duty_pct[first + 27]) / lsb_pct
+if (duty_pct[0] le 0) or (duty_pct[first + 27] le 0)
+  echo "Error: no first live pulse, or no repeat of it"
+end
 
 * duty error at 64, 192, 320 and 448
-let error64 = abs(duty_pct[8] - 64 * lsb_pct)
-let error192 = abs(duty_pct[9] - 192 * lsb_pct)
-let error320 = abs(duty_pct[1] - 320 * lsb_pct)
-let error448 = abs(duty_pct[7] - 448 * lsb_pct)
+let error64 = abs(duty_pct[first + 19] - 64 * lsb_pct)
+let error192 = abs(duty_pct[first + 20] - 192 * lsb_pct)
+let error320 = abs(duty_pct[first + 12] - 320 * lsb_pct)
+let error448 = abs(duty_pct[first + 18] - 448 * lsb_pct)
 let duty_error_pct = error64
 if error192 gt duty_error_pct
   let duty_error_pct = error192
@@ -45,8 +64,8 @@ if error448 gt duty_error_pct
 end
 
 * steps at codes 0 to 4 and 507 to 511, in LSB
-let low_steps = (duty_pct[12,15] - duty_pct[11,14]) / lsb_pct
-let high_steps = (duty_pct[3,6] - duty_pct[2,5]) / lsb_pct
+let low_steps = (duty_pct[first + 23, first + 26] - duty_pct[first + 22, first + 25]) / lsb_pct
+let high_steps = (duty_pct[first + 14, first + 17] - duty_pct[first + 13, first + 16]) / lsb_pct
 let end_step_min_lsb = vecmin(low_steps)
 let end_step_max_lsb = vecmax(low_steps)
 if vecmin(high_steps) lt end_step_min_lsb
@@ -62,6 +81,7 @@ echo "step_pct = $&step_pct"
 echo "duty_error_pct = $&duty_error_pct"
 echo "end_step_min_lsb = $&end_step_min_lsb"
 echo "end_step_max_lsb = $&end_step_max_lsb"
+echo "first_pulse_lsb = $&first_pulse_lsb"
 .endc
 
 .end

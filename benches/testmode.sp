@@ -9,19 +9,19 @@
 * case: the counter is armed while the last 511 pulse still runs into the first code 0 pulse, so
 * it must take the second one.
 * The count is judged against the pulse width measured in the same run, so the bench needs no
-* trim search, and its codes start at edge 5, the first one after blank, in place of the
+* trim search, and its codes start at edge 6, the first one after blank, in place of the
 * harness's search codes.
-.param code5=0 code6=128 code7=384 code8=384 code9=511 code10=511 code11=0 code12=0
-+ code13=128 code14=384 code15=384 code16=511 code17=511
+.param code6=0 code7=128 code8=384 code9=384 code10=511 code11=511 code12=0 code13=0
++ code14=128 code15=384 code16=384 code17=511 code18=511
 .func edge(k) {first_edge + (k - 1) * period}
 .param test_mode=1 tclk_lead=10n arm_lead=30n frame=100n tclk_shift={tclk_period / 2}
-.param arm1={edge(5) - arm_lead} arm2={edge(6) - arm_lead} arm3={edge(7) - arm_lead}
-+ arm4={edge(9) - arm_lead} arm5={edge(11) - arm_lead} arm6={edge(13) - arm_lead}
-+ arm7={edge(14) - arm_lead} arm8={edge(16) - arm_lead}
-.param window_end1={edge(5) + frame} window_end2={edge(6) + period / 4 + frame}
-+ window_end3={edge(8) + frame} window_end4={edge(10) + frame} window_end5={edge(12) + frame}
-+ window_end6={edge(13) + period / 4 + frame} window_end7={edge(15) + frame}
-+ window_end8={edge(17) + frame}
+.param arm1={edge(6) - arm_lead} arm2={edge(7) - arm_lead} arm3={edge(8) - arm_lead}
++ arm4={edge(10) - arm_lead} arm5={edge(12) - arm_lead} arm6={edge(14) - arm_lead}
++ arm7={edge(15) - arm_lead} arm8={edge(17) - arm_lead}
+.param window_end1={edge(6) + frame} window_end2={edge(7) + period / 4 + frame}
++ window_end3={edge(9) + frame} window_end4={edge(11) + frame} window_end5={edge(13) + frame}
++ window_end6={edge(14) + period / 4 + frame} window_end7={edge(16) + frame}
++ window_end8={edge(18) + frame}
 .param tclk_start1={arm1 - tclk_lead} tclk_start2={arm2 - tclk_lead} tclk_start3={arm3 - tclk_lead}
 + tclk_start4={arm4 - tclk_lead} tclk_start5={arm5 - tclk_lead + tclk_shift}
 + tclk_start6={arm6 - tclk_lead + tclk_shift} tclk_start7={arm7 - tclk_lead + tclk_shift}

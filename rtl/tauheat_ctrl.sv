@@ -2,8 +2,9 @@
 // The duty code is registered at each rising clock edge and drives the ramp that this edge
 // releases. Codes 256 to 511 invert the low eight bits, so the pulse runs from the crossing to
 // the next onset tap instead. phase toggles every period to swap the two reference capacitors,
-// and blank keeps the heater off from reset until two full periods have passed, because the
-// first threshold is valid only after one whole integration.
+// and blank keeps the heater off from reset until three full periods have passed. The first
+// threshold is valid only after one whole integration, and the comparators must then store their
+// offsets at it for a period before the first live ramp.
 
 `timescale 1ns / 1ps
 
@@ -44,7 +45,7 @@ module tauheat_ctrl (
         else        phase <= ~phase;
     end
 
-    // blank for two full periods
+    // blank for three full periods
     logic [1:0] periods;
 
     always_ff @(posedge clk or negedge run_n) begin
@@ -53,7 +54,7 @@ module tauheat_ctrl (
             blank   <= 1'b1;
         end else begin
             if (periods != 2'd3) periods <= periods + 2'd1;
-            blank <= (periods < 2'd2);
+            blank <= (periods < 2'd3);
         end
     end
 
