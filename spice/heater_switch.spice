@@ -1,4 +1,4 @@
-* heater_switch: low-side heater switch with its gate driver and sense inverter
+* heater_switch: low-side heater switch with its gate driver and heat sense
 .subckt heater_switch in heat heat_on vdd vhv vss pgnd
 
 * gate driver taper
@@ -17,16 +17,23 @@ XMd4n gate drive3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as
 XMsw heat gate pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 
 * heat sense
-* thick oxide because heat swings to vhv, wide pull-up moves the threshold up
-XMsp sensed heat vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsn sensed heat vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Two thin inverters follow because the sense node is kicked about 0.5 V past the rails by the 0.1 ns heat edges.
-* minimum inverter, it sees only the next gate
+* Heat reaches the vdd domain through a native pass device with its gate on vdd, which follows heat
+* to 0.3 or 0.4 V below vdd and then turns off. No gate sees the heat edges, so sensed stays within
+* the rails. A thick nfet would stop near 0.6 V at 1.62 V, below the inverter threshold.
+* minimum length, w=1 outruns the keeper 6 to 1 or more and lifts sensed to 1.2 V or more
+XMpass heat vdd sensed vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak so the pass device overrides it, it only finishes the climb to vdd
+XMkeep sensed sensed_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* buffer to heat_on
 XMb1p sensed_n sensed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb1n sensed_n sensed vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum inverter for the polarity
+XMb2p heat_on_n sensed_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMb2n heat_on_n sensed_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * drives a flip-flop clock pin and its wire in 0.1 ns
-XMb2p heat_on sensed_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMb2n heat_on sensed_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb3p heat_on heat_on_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb3n heat_on heat_on_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire estimates
 Cw_gate gate vss 20f

@@ -55,6 +55,7 @@ Xcount heat_on 0 0 vlogic vlogic heat_on_n sky130_fd_sc_hd__inv_2
 .control
 set num_threads=1
 save v(pwm) v(heat) v(heat_on) v(vdd) v(vhv) i(vvdd) i(vvhv) i(vpgnd) i(vheater)
++ v(xswitch.sensed) v(xswitch.sensed_n) v(xswitch.heat_on_n)
 tran 50p 2450n
 
 let vmid = v(vdd)[0]/2
@@ -91,6 +92,40 @@ meas tran p_supply_avg avg p_supply from=600n to=1100n
 meas tran p_heater_avg avg p_heater from=600n to=1100n
 let overhead_uw = (p_supply_avg - p_heater_avg)*1e6
 echo "overhead_uw = $&overhead_uw"
+
+* excursions past the rails over the whole run, at sensed and at the buffer nodes between it and heat_on
+let sense_over = vecmax(v(xswitch.sensed) - v(vdd))
+let sense_under = vecmax(-v(xswitch.sensed))
+let buffer_over = vecmax(v(xswitch.sensed_n) - v(vdd))
+let buffer_under = vecmax(-v(xswitch.sensed_n))
+let inner_over = vecmax(v(xswitch.heat_on_n) - v(vdd))
+let inner_under = vecmax(-v(xswitch.heat_on_n))
+if inner_over gt buffer_over
+  let buffer_over = inner_over
+end
+if inner_under gt buffer_under
+  let buffer_under = inner_under
+end
+let sense_over_vdd_v = 0
+let sense_under_vss_v = 0
+let buffer_over_vdd_v = 0
+let buffer_under_vss_v = 0
+if sense_over gt 0
+  let sense_over_vdd_v = sense_over
+end
+if sense_under gt 0
+  let sense_under_vss_v = sense_under
+end
+if buffer_over gt 0
+  let buffer_over_vdd_v = buffer_over
+end
+if buffer_under gt 0
+  let buffer_under_vss_v = buffer_under
+end
+echo "sense_over_vdd_v = $&sense_over_vdd_v"
+echo "sense_under_vss_v = $&sense_under_vss_v"
+echo "buffer_over_vdd_v = $&buffer_over_vdd_v"
+echo "buffer_under_vss_v = $&buffer_under_vss_v"
 
 * widths of short pulses and gaps at pwm, heat and heat_on
 compose widths values 0.4n 0.6n 0.8n 1n 1.5n 2n 3n 4n 6n 8n
