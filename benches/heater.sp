@@ -10,6 +10,12 @@
 set num_threads=1
 save v(heat)
 let tstop = first_edge + 5.9 * period
+.endc
+
+.include $ROOT/benches/driven_codes.inc
+
+.control
+set num_threads=1
 tran 1n $&tstop
 
 * edge 6 is the first unblanked one, and the pulse runs from its crossing to edge 7

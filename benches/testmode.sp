@@ -44,6 +44,12 @@
 set num_threads=1
 save v(heat) v(vhv) v(test_sdo) v(test_valid)
 let tstop = window_end8 + 5e-9
+.endc
+
+.include $ROOT/benches/driven_codes.inc
+
+.control
+set num_threads=1
 tran 1n $&tstop
 let arm_count = 8
 .endc

@@ -19,7 +19,7 @@ def main():
         "* codeK is taken at clock edge K, at first_edge + (K - 1) x period from edge 4 on, and",
         "* applied code_lead ahead of its edge with 1 ns edges, through 50 ohm. Edges 1 to 3 of the",
         "* harness come earlier, within the blank time, and take code4 too. A run that reaches an",
-        f"* edge beyond code_edges stops with an error in the trim search.",
+        "* edge beyond code_edges prints an error, from the trim search or from driven_codes.inc.",
         f".func codebit(c, b) {{floor(c / pow(2, b)) - 2 * floor(c / pow(2, b + 1))}}",
         ".param code_lead={0.4 * period}",
         f".csparam code_edges={PERIODS} code_lead={{code_lead}}",
