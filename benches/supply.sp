@@ -1,21 +1,28 @@
 * supply: heater current while vdd is absent, in both supply orders and at a loss of vdd
 
 * vhv comes up first and vdd after it, the heater is driven at code 511, then vdd is lost with
-* the heater on and restored while vhv stays up, and at last vhv is taken down and brought up
-* again with vdd present. The supplies ramp in 0.5 us, and vdd falls in 50 ns, the fastest fall
-* that the vdd monitor holds at every crossing corner of the output stage's own supply
-* testbench, which also runs falls of 200 ns and 1 us. The current does not depend on the trim,
-* so the bench runs at mid trim with no search.
+* the heater on and restored while vhv stays up. At last the reset is asserted with vdd present,
+* vhv is taken down and brought up again from 0, and the reset is released. The supplies ramp in
+* 0.5 us, and vdd falls in 50 ns, the fastest fall that the vdd monitor holds at every crossing
+* corner of the output stage's own supply testbench, which also runs falls of 200 ns and 1 us.
+* The current does not depend on the trim, so the bench runs at mid trim with no search.
 .param period=500n first_edge=50n ramp=500n fall=50n t_logic=1.5n
 * Reset is held 1 us after vdd is up, the hold that ramp_source needs to settle. The logic then
-* takes two edges to leave reset and blanks two periods, and vdd is lost after four live periods.
+* takes two edges to leave reset and blanks three periods (8 to 10), and vdd is lost 150 ns into
+* the fourth live period.
 .param vhv_up={100n} vdd_up={vhv_up + ramp + 200n} reset_off={vdd_up + ramp + 1u}
-.param vdd_down={first_edge + 12 * period + 150n} vdd_back={vdd_down + fall + 500n}
-.param vhv_down={vdd_back + ramp + 100n} vhv_back={vhv_down + ramp + 200n}
-.param t_end={vhv_back + ramp + 100n}
+.param vdd_down={first_edge + 13 * period + 150n} vdd_back={vdd_down + fall + 500n}
+
+* vdd first
+* vhv stays at 0 for 1 us, so the vhv side of the level shifter and the switch driver start from
+* near 0 V, as at a power-up.
+.param reset_again={vdd_back + ramp + 100n} vhv_down={reset_again + 100n}
+.param vhv_back={vhv_down + ramp + 1u} reset_back={vhv_back + ramp + 200n}
+.param t_end={reset_back + 50n}
 .csparam period={period} first_edge={first_edge} reset_off={reset_off} vdd_half={vdd / 2}
-.csparam vhv_up={vhv_up} vdd_up={vdd_up} vdd_down={vdd_down} vdd_back={vdd_back}
-.csparam vhv_down={vhv_down} vhv_back={vhv_back} ramp={ramp} t_end={t_end} print_step=1n
+.csparam vdd_level={vdd} vhv_up={vhv_up} vdd_up={vdd_up} vdd_down={vdd_down} vdd_back={vdd_back}
+.csparam vhv_down={vhv_down} vhv_back={vhv_back} reset_back={reset_back} ramp={ramp}
+.csparam t_end={t_end} print_step=1n
 
 * supplies
 Vdd vdd 0 pwl(0 0 {vdd_up} 0 {vdd_up + ramp} {vdd} {vdd_down} {vdd} {vdd_down + fall} 0
@@ -26,12 +33,13 @@ Vpgnd pgnd 0 0
 
 * pins
 * The clock and the reset come through kit buffers on vdd, as from logic on the same supply, so
-* neither can drive the macro while vdd is absent. The reset source is released once after the
-* first power-up and then follows vdd alone.
+* neither can drive the macro while vdd is absent. The reset source is released after the first
+* power-up, follows vdd alone through its loss, and is asserted again for the vdd-first case.
 Vclk clk_a 0 pulse(0 {vdd} {first_edge - 0.5n} 1n 1n {period / 2 - 1n} {period})
 Xclk_drive clk_a 0 0 vdd vdd clk_b sky130_fd_sc_hd__buf_2
 Rclk clk_b clk 50
-Vrst rst_a 0 pwl(0 0 {reset_off} 0 {reset_off + 1n} {vdd})
+Vrst rst_a 0 pwl(0 0 {reset_off} 0 {reset_off + 1n} {vdd} {reset_again} {vdd} {reset_again + 1n} 0
++ {reset_back} 0 {reset_back + 1n} {vdd})
 Xrst_drive rst_a 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_2
 Rrst rst_b rst_n 50
 
@@ -84,7 +92,7 @@ Cline heat vhv 0.75p
 
 .control
 set num_threads=1
-save v(vdd) v(vhv) v(heat) i(vheater) v(xcore.blank)
+save v(vdd) v(vhv) v(heat) i(vheater) v(xcore.blank) v(rst_n)
 * Most of the run is idle between clock edges and supply ramps, so the step may grow to 5 ns.
 * Against a 1 ns limit this moved every figure by 0.005 uA or less at ss_cold.
 tran $&print_step $&t_end 0 5n
@@ -104,6 +112,16 @@ let turned_off = heat_high[1, points - 1] * (1 - heat_high[0, points - 2])
 let in_window = (time[1, points - 1] gt gap_from) * (time[1, points - 1] lt gap_to)
 let gaps = floor(mean(turned_off * in_window) * (points - 1) + 0.5)
 let powerup_lost_periods = gap_last - gap_first + 1 - gaps
+
+* vdd up and the logic in reset from the start of the second vhv ramp to the release
+let first_window = (time ge vhv_back) * (time le reset_back)
+let vdd_first_ready = 1
+if vecmax(v(rst_n) * first_window) gt vdd_half
+  let vdd_first_ready = 0
+end
+if vecmin(v(vdd) * first_window + vdd_level * (1 - first_window)) lt 0.9 * vdd_level
+  let vdd_first_ready = 0
+end
 
 * the heater must be on when vdd goes, and the vdd at which it turns off
 meas tran heater_on_a find i(vheater) at=$&vdd_down
@@ -142,9 +160,18 @@ if vdd_lost_ua gt heater_off_ua
   let heater_off_ua = vdd_lost_ua
 end
 
-* vhv must come up cleanly with vdd present
-let vdd_first_ua = vecmax(heater_ua * (window_end ge vhv_back) * (window_end le vhv_back + ramp))
+* vhv from 0 with vdd present and the logic in reset
+* Averaged over 20 ns like the power-up figures, because the same spike comes from the switch
+* gate as its driver wakes with vhv. Every window lies between the start of the ramp and the
+* release.
+let window_start = time[0, points - 1 - span]
+let vdd_first_ua = vecmax(heater_ua * (window_start ge vhv_back) * (window_end le reset_back))
 let powerup_lost_periods = {$transient}.powerup_lost_periods
+let vdd_first_ready = {$transient}.vdd_first_ready
+if vdd_first_ready eq 0
+  echo "Error: vdd is not up or the logic is not in reset while vhv comes up the second time"
+  let vdd_first_ua = 1e6
+end
 if heater_on_ma lt 5
   echo "Error: the heater is not on when vdd is lost"
   let heater_off_ua = 1e6
