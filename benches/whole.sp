@@ -1,35 +1,46 @@
-* whole: the whole macro through reset, blanking, code alternations and a missing clock edge
+* whole: the whole macro through a reset with the heater on, blank, code alternations and a missing edge
 
 .include $ROOT/benches/harness.spice
 
-* After the trim search the reset is asserted a fifth of a period ahead of edge 8 and held for
-* 10 periods. Edges 18 and 19 release the reset synchroniser, edge 20 is the first working edge
-* and the heater stays blank until edge 22.
-.param t_reassert={first_edge + 6.8 * period} t_release={first_edge + 16.8 * period}
-.param code8=0 code9=0 code10=0 code11=0 code12=0 code13=0 code14=0 code15=0 code16=0 code17=0
-+ code18=0 code19=0 code20=100 code21=300
-+ code22=100 code23=300 code24=100 code25=255 code26=256 code27=255 code28=200 code29=200
-+ code30=448 code31=200
+* Edge 11 takes code 448, and the reset is asserted 0.3 T into its period, while that pulse is on.
+* It is held for 10 periods with code 448 on the pins, so a circuit that let the code through
+* would pulse during the hold. Edges 22 and 23 release the reset synchroniser, edge 24 is the first
+* working edge, periods 24 to 26 are blank and edge 27 is the first live one.
+.param t_reassert={first_edge + 10.3 * period} t_release={first_edge + 20.3 * period}
+.param code11=448 code12=448 code13=448 code14=448 code15=448 code16=448 code17=448 code18=448
++ code19=448 code20=448 code21=448 code22=448 code23=448
++ code24=300 code25=100 code26=300 code27=100 code28=300 code29=100
++ code30=255 code31=256 code32=255 code33=200 code34=200 code35=448 code36=200
 
-* Edge 28 is missing, so period 27 lasts two periods, period 28 has no onset and period 29
-* sees a threshold integrated over two periods. Periods 28 and 29 are left out of the error, and
-* the periods after them must be right again. The run ends with the lower-half pulse of edge 31.
-.param gap=1 gap_edge=28
+* Edge 33 is missing, so period 32 lasts two periods, period 33 has no onset and period 34
+* sees a threshold integrated over two periods. Periods 33 and 34 are left out of the error, and
+* the periods after them must be right again. The run ends with the lower-half pulse of edge 36.
+.param gap=1 gap_edge=33
 
-.csparam code20={code20} code21={code21} code22={code22} code23={code23} code24={code24}
-.csparam code25={code25} code26={code26} code27={code27} code28={code28} code29={code29}
-.csparam code30={code30} code31={code31} gap_edge={gap_edge}
+.csparam t_reassert={t_reassert} gap_edge={gap_edge}
+.csparam code21={code21} code22={code22} code23={code23} code24={code24} code25={code25}
+.csparam code26={code26} code27={code27} code28={code28} code29={code29} code30={code30}
+.csparam code31={code31} code32={code32} code33={code33} code34={code34} code35={code35}
+.csparam code36={code36}
 
 .control
-save v(heat) v(vhv) v(xcore.xpulse.onset)
-let tstop = first_edge + 30.6 * period
+save v(heat) v(vhv) v(rst_n) v(xcore.xpulse.onset)
+let tstop = first_edge + 35.6 * period
 .endc
 
 .include $ROOT/benches/trim_search.inc
 
+* reset with the heater on
 .control
-let first_period = 20
-let last_period = 31
+let reset_from = t_reassert - period / 10
+.endc
+
+.include $ROOT/benches/reset_hold.inc
+
+* duty from the period of the release to the end
+.control
+let first_period = 21
+let last_period = 36
 .endc
 
 .include $ROOT/benches/duty_per_period.inc
@@ -43,7 +54,7 @@ while edge le last_period
   let measured = duty_pct[index]
   let code = code$&edge
   let expected = 100 * code / 512
-  if edge lt 22
+  if edge lt 27
     let expected = 0
     if measured gt blank_duty_pct
       let blank_duty_pct = measured
@@ -60,9 +71,12 @@ while edge le last_period
 end
 if duty_pct[0] lt 0
   let duty_error_pct = 100
+  let blank_duty_pct = 100
 end
 echo "duty_error_pct = $&duty_error_pct"
 echo "blank_duty_pct = $&blank_duty_pct"
+echo "reset_off_ns = $&reset_off_ns"
+echo "reset_duty_pct = $&reset_duty_pct"
 .endc
 
 .end
