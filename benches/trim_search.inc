@@ -15,14 +15,12 @@
 * period, which follows another lower-half period, so its pulse starts cleanly at the onset. It is
 * left negative when that period crosses before its onset.
 
+.include $ROOT/benches/driven_codes.inc
+
 .control
 set num_threads=1
 let half = period / 2
 let search_edge = first_edge + (search_first - 1) * period
-let last_edge_driven = first_edge + (code_edges - 1) * period
-if tstop gt last_edge_driven + period - code_lead
-  echo "Error: the run reaches clock edge beyond $&code_edges, whose code the harness does not drive"
-end
 save v(xcore.settle) v(xcore.xpulse.onset) v(xcore.done)
 let stage = 0
 while stage lt search_periods

@@ -1,3 +1,4 @@
+import os
 import pathlib
 import re
 import shutil
@@ -19,7 +20,7 @@ def ngspice():
 
 @pytest.fixture
 def run_case(ngspice, tmp_path):
-    """Run a deck of tests/cases with $ROOT set to the project, and return its output."""
+    """Run a deck of tests/cases with $ROOT set to the project, in the deck and its includes."""
 
     def run(name, replace=None):
         text = (CASES / name).read_text().replace("$ROOT", str(ROOT))
@@ -29,7 +30,7 @@ def run_case(ngspice, tmp_path):
         deck = tmp_path / name
         deck.write_text(text)
         result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True,
-                                cwd=tmp_path, timeout=300)
+                                cwd=tmp_path, timeout=300, env={**os.environ, "ROOT": str(ROOT)})
         return result.stdout + result.stderr
 
     return run
