@@ -52,8 +52,8 @@ XMN5 out out4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 Xbuf_early ramp_rst vss vss vdd vdd early sky130_fd_sc_hd__buf_1
 Xbuf_park early vss vss vdd vdd park sky130_fd_sc_hd__buf_1
 Xnor_sense early park vss vss vdd vdd sense sky130_fd_sc_hd__nor2_1
-* The store closes only about 8 ns into a reset, so a reset pulse of a few ns (the pulse former
-* gives one as blank ends) leaves the stored offset alone, and out1 is back near balance first.
+* The store closes only about 8 ns into a reset, so a reset pulse of a few ns (settle alone)
+* leaves the stored offset alone, and out1 is back near balance first.
 * about 125 kohm and 100 fF
 XRdelay early slow vss sky130_fd_pr__res_high_po w=0.35 l=128
 XCdelay slow vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7

@@ -34,11 +34,17 @@ Xn_settle tap8 end_n tap0 vss vss vdd vdd settle_n sky130_fd_sc_hd__nand3_1
 Xi_settle settle_n vss vss vdd vdd settle sky130_fd_sc_hd__inv_2
 * onset from the replica ramp's comparator, a node of its own so that the benches can measure it
 Xb_onset onset_cmp vss vss vdd vdd onset sky130_fd_sc_hd__buf_2
+* blank for the ramp resets, taken at the rise of settle
+* blank falls about 2 ns ahead of settle, so the ramp resets would drop for that long at the first
+* live edge. The comparators' gates then left the threshold and came back with charge that moved
+* it by 0.4%, and the first live pulse came out a code short.
+XS settle blank rst_n vss vss vdd vdd blank_settled sky130_fd_sc_hd__dfstp_1
+
 * the replica is reset from settle to the release and from its crossing to the next settle
 * Held in reset through blank too, because its comparator stores its offset only in a reset longer
 * than about 8 ns. At power-up the store starts empty, the output sits high, no onset edge comes to
 * set led, and settle alone is too short to ever fill it.
-Xo_onset settle led blank vss vss vdd vdd onset_rst sky130_fd_sc_hd__or3_1
+Xo_onset settle led blank_settled vss vss vdd vdd onset_rst sky130_fd_sc_hd__or3_1
 
 * crossing flag and onset flag, both cleared by settle
 * Done clocks the flag, so only its first rising edge after the release counts and a level that
@@ -61,7 +67,7 @@ Xa_pwm pulse enable vss vss vdd vdd pwm sky130_fd_sc_hd__and2_1
 
 * ramp reset from the crossing to the next release
 * or3_4 drives the 20 um reset switch and the steering inverter
-Xo_reset crossed settle blank vss vss vdd vdd ramp_rst sky130_fd_sc_hd__or3_4
+Xo_reset crossed settle blank_settled vss vss vdd vdd ramp_rst sky130_fd_sc_hd__or3_4
 
 * wire estimates
 Cw_pwm pwm vss 5f
