@@ -45,8 +45,9 @@ clean:
 
 # block benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := tt,ss_cold,ss_hot,ff_hot,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_rc_low,ff_hot_rc_high
+JOBS ?= 1
 crossings: rtl layout
-	for bench in pulse reset source startup comparator ramp output output_supply; do \
-	  signoff sim benches/crossings/crossings.toml $$bench --corner $(CROSSINGS) -j 1 \
+	for bench in pulse reset source startup comparator ramp output output_supply pwm; do \
+	  signoff sim benches/crossings/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
 	    --out build/crossings/$$bench || exit 1; \
 	done

@@ -102,8 +102,11 @@ Results
      - vth 0.23 to 0.61 V, within 0.13% from one period to the next
      - works everywhere
    * - output (level_shifter, heater_switch)
-     - heater node on 0.026 to 0.035 V, R_on 3.6 to 5.5 ohm, delays 0.87 to 1.71 ns
-     - works everywhere, sf_cold included
+     - heater node on 0.026 to 0.035 V, R_on 3.6 to 5.5 ohm, delays 0.87 to 1.71 ns; the sense
+       node stays within 0.041 V above vdd and never goes below vss, and the inverters after it
+       within 0.13 V of the rails
+     - works everywhere, sf_cold included; before the native pass device the sense node went
+       0.13 to 0.32 V above vdd and 0.63 to 0.81 V below vss (doc/notes/sense-kick.md)
    * - output_supply (level_shifter, heater_switch)
      - heater off at vdd 0.96 to 1.22 V for a 1 us fall and 0.77 to 1.11 V for a 50 ns fall;
        at most 0.47 uA while vdd is below 0.7 V after falls of 1 us, 200 ns and 50 ns (fs_hot,
@@ -112,6 +115,119 @@ Results
      - works everywhere, after the vdd monitor was rebuilt on a replica-biased rail
        (doc/notes/vdd-monitor.md, runs c1 and c2 there); the previous monitor missed the
        200 ns and 50 ns falls at every corner
+
+The whole circuit at the crossings
+----------------------------------
+
+A fault between blocks shows in no block bench, so the pwm bench, which carries the function rows,
+ran at the seven crossings and the four sign-off corners as well (``signoff sim
+benches/crossings/crossings.toml pwm --corner LIST -j 8`` on commit 5669f20, schematic with the
+extracted array). Each run searched its own trim. Every row is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim
+     - Duty error (%)
+     - Code 0 (%)
+     - Code 511 (%)
+     - Step 255 to 256 (%)
+     - End steps (LSB)
+     - First pulse (LSB)
+   * - tt
+     - 18
+     - 1.03
+     - 0.89
+     - 99.26
+     - 0.11
+     - 1.02 to 1.10
+     - 0.003
+   * - ss_cold
+     - 17
+     - 0.98
+     - 0.69
+     - 99.45
+     - 0.64
+     - 1.05 to 1.14
+     - 0.034
+   * - ss_hot
+     - 17
+     - 0.91
+     - 0.67
+     - 99.44
+     - 0.33
+     - 1.04 to 1.13
+     - 0.105
+   * - ff_hot
+     - 19
+     - 1.20
+     - 1.17
+     - 99.00
+     - 0.04
+     - 1.00 to 1.10
+     - 0.037
+   * - ff_hot_low
+     - 19
+     - 1.34
+     - 1.20
+     - 98.94
+     - 0.58
+     - 1.00 to 1.12
+     - 0.013
+   * - sf_cold
+     - 19
+     - 0.96
+     - 0.83
+     - 99.32
+     - 0.51
+     - 1.03 to 1.15
+     - 0.026
+   * - fs_cold
+     - 19
+     - 1.00
+     - 0.93
+     - 99.23
+     - 0.58
+     - 1.01 to 1.12
+     - 0.117
+   * - sf_hot
+     - 18
+     - 0.88
+     - 0.82
+     - 99.32
+     - 0.47
+     - 1.01 to 1.10
+     - 0.032
+   * - fs_hot
+     - 18
+     - 1.00
+     - 0.91
+     - 99.22
+     - 0.01
+     - 1.01 to 1.09
+     - 0.017
+   * - ss_cold_rc_low
+     - 20
+     - 1.31
+     - 1.16
+     - 98.97
+     - 0.00
+     - 1.02 to 1.19
+     - 0.239
+   * - ff_hot_rc_high
+     - 17
+     - 0.84
+     - 0.66
+     - 99.51
+     - 0.09
+     - 1.02 to 1.12
+     - 0.050
+
+The limits are 2% for the duty error and code 0, 98% for code 511, 1% for the step, 0.5 to
+1.5 LSB for the end steps and 1 LSB for the first pulse. Before the repair of the first live
+period the same bench missed the step at ss_cold_rc_low (10.8%), sf_cold (1.83%) and fs_cold
+(2.96%) (doc/notes/first-live-period.md).
 
 Power-up of the ramp source
 ---------------------------

@@ -196,3 +196,57 @@ sign-off run that the README's results table names, at tt unless a row says othe
      - The replica is held in reset through blank, like the main ramp
        (doc/notes/onset-store-power-up.md).
      - pwm at ss_cold at reltol=1e-5, outside CI; supply bench (row powerup_pulses)
+   * - D6
+     - The comparators stored their offsets through blank at the threshold of a short period
+       (0.04 V), and the ramp resets dropped for 2 ns as blank fell ahead of settle. The first
+       live pulse crossed 56 ns late at ss_cold_rc_low and was about a code short at tt.
+     - serious
+     - Three blank periods, so the store runs at the threshold of a whole integration, and the
+       ramp resets take blank at the rise of settle (doc/notes/first-live-period.md). This changes
+       the plan's two blank periods.
+     - pwm bench, row first_live_pulse at the four corners; 0.003 to 0.24 LSB at the eleven
+       corners of doc/crossings.rst
+   * - D7
+     - The trim search stopped after a fixed three periods, so a first estimate more than one
+       code off kept a code on the wrong side of T/2.
+     - serious
+     - The search steps one code at a time until two neighbours bracket T/2 and keeps the closer,
+       within five periods or up to a rail, and says which. Every bench prints each search period.
+     - tests/test_trim_search.py (known answer, estimates two codes off on either side, both rails,
+       a count that runs out, no crossing); pwm at the eleven corners bracketed by its third period
+   * - D8
+     - The function rows were run at the crossings only as block benches, which cannot show a
+       fault between blocks.
+     - serious
+     - The pwm bench runs at the seven crossings too (make crossings).
+     - doc/crossings.rst: every row met at all eleven corners
+   * - D9
+     - A bench that set a code beyond the harness's last source got the last code without a word.
+     - minor
+     - The harness drives 40 codes, and a run that reaches past the last driven edge stops with an
+       error (benches/driven_codes.inc).
+     - tests/test_harness_benches.py
+   * - D10
+     - The run-time row compared times taken on two different days.
+     - minor
+     - The budgets are measured side by side in one run (README).
+     - README, run-time table
+   * - D11
+     - The whole bench asserted rst_n after the heater was already off and held code 0, so a
+       design that ignored reset passed.
+     - serious
+     - rst_n falls 0.3 T into a code 448 pulse with 448 held through the reset; the bench prints
+       the turn-off time and the duty while reset is held (doc/notes/reset-and-vdd-first.md).
+     - whole bench, rows reset_turn_off, reset_duty and blank_duty
+   * - D12
+     - The vdd-first case of the supply rows read 0 by construction, because vdd was above 0.7 V.
+     - minor
+     - The supply bench ramps vhv with vdd present and rst_n low, and a row holds that current.
+     - supply bench, row heater_off_vdd_first at ss_cold and ff_hot
+   * - D13
+     - The heater edges kicked the sense node 0.6 to 0.8 V below vss, forward-biasing a drain at
+       every edge, and put up to 2.7 V across thin gates at ff_hot.
+     - serious
+     - A native 5 V pass device with its gate on vdd limits the sense node to vdd, with a thin
+       keeper above it (doc/notes/sense-kick.md).
+     - output block bench at the eleven corners: sense node within 0.041 V of the rails

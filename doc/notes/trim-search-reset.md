@@ -12,3 +12,6 @@ the period just run and sets the trim pins with `alter` before it resumes. The b
 start at edge 8. The whole bench asserts the reset again after the search and holds it for
 10 periods. The testmode bench moves its tester clock by 2.5 ns halfway through, in place of
 a second transient.
+
+The search has since moved to edges 6 to 10 and brackets its target. doc/notes/first-live-period.md
+gives the present schedule.
