@@ -115,3 +115,19 @@ The largest change counts the periods that the error is taken over. Period 29, w
 was integrated over the two periods around the missing edge and which the error leaves out,
 moved by 0.06% at tt and 0.10% at ss_cold. The trim code was 18 at every run. Every figure that
 a row judges therefore moves by well under the 0.05% of the period that we allow for accuracy.
+
+The pwm bench with the repeated first live period was compared on commit 5669f20, at tt and at
+the crossing ss_cold_rc_low, where the first pulse differs most (`signoff sim` of
+benches/crossings/crossings.toml, and of a copy with reltol=1e-5 made outside the tree):
+
+| pwm bench | chosen setting | reltol 1e-5 |
+| --- | --- | --- |
+| tt, first pulse (LSB) | 0.003 | 0.009 |
+| tt, step 255 to 256 (%) | 0.114 | 0.108 |
+| tt, duty error (%) | 1.029 | 1.022 |
+| ss_cold_rc_low, first pulse (LSB) | 0.239 | 0.227 |
+| ss_cold_rc_low, step 255 to 256 (%) | 0.005 | 0.004 |
+| ss_cold_rc_low, duty error (%) | 1.313 | 1.314 |
+
+The trim codes were the same (18 and 20). The first pulse moves by 0.012 LSB at most, against a
+margin of 0.76 LSB to its row.
