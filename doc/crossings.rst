@@ -103,8 +103,8 @@ Results
      - works everywhere
    * - output (level_shifter, heater_switch)
      - heater node on 0.026 to 0.035 V, R_on 3.6 to 5.5 ohm, delays 0.87 to 1.71 ns; the sense
-       node stays within 0.041 V above vdd and never goes below vss, and the inverters after it
-       within 0.13 V of the rails
+       node stays within 0.032 V above vdd and never goes below vss, and the inverters after it
+       within 0.17 V of the rails
      - works everywhere, sf_cold included; before the native pass device the sense node went
        0.13 to 0.32 V above vdd and 0.63 to 0.81 V below vss (doc/notes/sense-kick.md)
    * - output_supply (level_shifter, heater_switch)

@@ -248,5 +248,7 @@ sign-off run that the README's results table names, at tt unless a row says othe
        every edge, and put up to 2.7 V across thin gates at ff_hot.
      - serious
      - A native 5 V pass device with its gate on vdd limits the sense node to vdd, with a thin
-       keeper above it (doc/notes/sense-kick.md).
-     - output block bench at the eleven corners: sense node within 0.041 V of the rails
+       keeper above it. The keeper is 4 um long, because its current reaches the heater pin while
+       heat crosses the threshold (doc/notes/sense-kick.md).
+     - output block bench at the eleven corners: sense node within 0.032 V of the rails; supply
+       bench, row heater_off_vdd_first

@@ -23,7 +23,9 @@ XMsw heat gate pgnd vss sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=58 as=
 * minimum length, w=1 outruns the keeper 6 to 1 or more and lifts sensed to 1.2 V or more
 XMpass heat vdd sensed vss sky130_fd_pr__nfet_05v0_nvt w=1 l=0.9 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak so the pass device overrides it, it only finishes the climb to vdd
-XMkeep sensed sensed_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* L=4 because its current reaches the heater pin through the pass device while heat crosses
+* the inverter threshold. With vdd up and vhv ramping, L=1 put 11.6 uA into the heater at ff_hot.
+XMkeep sensed sensed_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * buffer to heat_on
 XMb1p sensed_n sensed vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -10,7 +10,7 @@ gate on vdd, so no gate in the sense path sees heat directly.
 | device | type | W (um) | L (um) | what it does |
 | --- | --- | --- | --- | --- |
 | XMpass | nfet_05v0_nvt | 1 | 0.9 | passes heat to sensed up to 0.3 or 0.4 V below vdd, off above |
-| XMkeep | pfet_01v8 | 0.42 | 1 | lifts sensed the rest of the way to vdd once sensed_n is low |
+| XMkeep | pfet_01v8 | 0.42 | 4 | lifts sensed the rest of the way to vdd once sensed_n is low |
 | XMb1p, XMb1n | 01v8 inverter | 0.84, 0.42 | 0.15 | sensed to sensed_n |
 | XMb2p, XMb2n | 01v8 inverter | 0.84, 0.42 | 0.15 | sensed_n to heat_on_n |
 | XMb3p, XMb3n | 01v8 inverter | 2, 1 | 0.15 | heat_on_n to heat_on, the counter's clock pin |
@@ -104,3 +104,27 @@ and 0.715 after at ss_cold.
 These results come from the schematic only. Neither an extracted netlist nor mismatch samples
 were run, and the margin between the XMpass plateau and the XMb1 trip point (0.34 V at fs_cold
 from the operating points above) has not been checked under mismatch.
+
+## Keeper length
+
+The first keeper was 0.42/1. In the sign-off run of the supply bench on the tree that carried it,
+the vdd-first row read 11.6 uA at ff_hot against 10 uA. With vdd up and rst_n low, vhv and heat
+fall to 0 and ramp back, and while heat passes through the XMb1 trip point sensed_n is low, so the
+keeper drives current from vdd through XMpass into the heater pin, up to 16 uA at the peak. The
+keeper is now 0.42/4, which cuts the peak to about 6 uA. The keeper sets no timing edge, because
+heat_on flips where XMpass alone has taken sensed.
+
+`signoff sim` on the tree with the longer keeper, schematic:
+
+| run | figure | keeper 1 um | keeper 4 um |
+| --- | --- | --- | --- |
+| supply, ss_cold | vdd_first_ua | 3.38 | 2.29 |
+| supply, ff_hot | vdd_first_ua | 11.64 | 2.88 |
+| output, 11 corners | sensed over vdd (V) | 0.02 to 0.04 | 0.01 to 0.03 |
+| output, 11 corners | buffer under vss (V) | 0.08 to 0.13 | 0.13 to 0.17 |
+| output, fs_cold | sense_min_gap_ns | 0.6 | 0.8 |
+
+Every other figure of the output testbench (delays, overhead, min_pulse_ns, min_gap_ns,
+sense_min_pulse_ns, and sense_min_gap_ns at the other corners) is the same as in the table above
+at every corner. The slower keeper leaves
+sensed_n to fall a little further below vss, still inside the 0.2 V target.
