@@ -3,7 +3,7 @@ Design review table
 
 Each row is a finding of the design review of the plan, or a case from the second review of the
 plan, with the state of the schematic built so far. Figures come from the schematic, in the
-sign-off run that the README's results table names, at tt unless a row says otherwise.
+run that each row names, at tt unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1

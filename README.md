@@ -34,78 +34,86 @@ and a 200 MHz test-mode counter are SystemVerilog.
 
 ## Results
 
-The figures below come from run C5: `.ci/run` on a clean clone of commit a594923 with an empty
-HOME, which ran `signoff run` on signoff/cap_array.toml and signoff/tauheat.toml on 8 cores.
-The drawn core, cap_array, is simulated from its extraction in every bench, and every other block
-from its schematic. Each bench searches its own trim code first. Every run used reltol=1e-4
-with the KLU solver and xtrtol=3, and doc/notes/simulation-accuracy.md shows that reltol=1e-5
-moves the pwm figures at ss_cold and the whole bench at tt and ss_cold by 0.005% of the period or
-less.
+The figures below come from run C9: `.ci/run` on a clean clone of commit 50fe1c7 with an empty
+HOME, beside the shared folder so that the lock was compared, which ran `signoff run` on
+signoff/cap_array.toml and signoff/tauheat.toml on 8 cores. The drawn core, cap_array, is
+simulated from its extraction in every bench, and every other block from its schematic. Each
+bench searches its own trim code first. Every run used reltol=1e-4 with the KLU solver and
+xtrtol=3, and doc/notes/simulation-accuracy.md shows that reltol=1e-5 moves the pwm figures at
+tt, ss_cold and ss_cold_rc_low and the whole bench at tt and ss_cold by 0.007% of the period or
+less, and the first-pulse figure by 0.012 LSB or less.
+
+After a reset the heater stays off for three clock periods, and the first live period is held
+to a later one at the same code and trim.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | state |
 | --- | --- | --- | --- | --- | --- | --- |
 | whole-circuit duty error (whole bench) | ≤ 2% | 1.04% | | | | met |
-| duty error at codes 64 to 448 (pwm) | ≤ 2% | 1.02% | 0.80% | 0.91% | 1.20% | met |
-| duty at code 0 (pwm) | ≤ 2% | 0.89% | 0.66% | 0.67% | 1.17% | met |
-| duty at code 0, stretch (pwm) | ≤ 0.5% | 0.89% | 0.66% | 0.67% | 1.17% | missed |
-| duty at code 511 (pwm) | ≥ 98% | 99.26% | 99.48% | 99.44% | 99.00% | met |
-| step from 255 to 256 (pwm, extracted array) | ≤ 1% | 0.12% | 0.60% | 0.33% | 0.03% | met |
-| end-code steps, least (pwm) | ≥ 0.5 LSB | 1.02 | 1.05 | 1.05 | 1.01 | met |
-| end-code steps, most (pwm) | ≤ 1.5 LSB | 1.11 | 1.11 | 1.13 | 1.09 | met |
+| duty error at codes 64 to 448 (pwm) | ≤ 2% | 1.02% | 0.98% | 0.91% | 1.20% | met |
+| duty at code 0 (pwm) | ≤ 2% | 0.89% | 0.69% | 0.67% | 1.17% | met |
+| duty at code 0, stretch (pwm) | ≤ 0.5% | 0.89% | 0.69% | 0.67% | 1.17% | missed |
+| duty at code 511 (pwm) | ≥ 98% | 99.26% | 99.45% | 99.44% | 99.00% | met |
+| step from 255 to 256 (pwm, extracted array) | ≤ 1% | 0.11% | 0.64% | 0.33% | 0.03% | met |
+| end-code steps, least (pwm) | ≥ 0.5 LSB | 1.01 | 1.06 | 1.04 | 1.00 | met |
+| end-code steps, most (pwm) | ≤ 1.5 LSB | 1.12 | 1.13 | 1.13 | 1.10 | met |
+| first live pulse against a later one (pwm, project row) | ≤ 1 LSB | 0.014 | 0.016 | 0.109 | 0.017 | met |
 | heater node when on (heater, 85 C, four supply pairs) | ≤ 0.25 V | | | 0.037 V | | met |
 | overhead at code 256 (power) | ≤ 350 µW | 266 µW | | | | met |
-| duty sigma at code 128 (mismatch, 20 samples) | ≤ 1% | 0.096% | | | | met |
-| test-mode count error (testmode) | ≤ 2 | 0.80 | 0.72 | 0.70 | 0.88 | met |
-| heater current while vdd < 0.7 V (supply, project row) | ≤ 10 µA | | 4.14 µA | | 4.01 µA | met |
-| heater current after a 50 ns loss of vdd (supply, project row) | ≤ 10 µA | | 0.09 µA | | 0.16 µA | met |
+| duty sigma at code 128 (mismatch, 20 samples) | ≤ 1% | 0.095% | | | | met |
+| test-mode count error (testmode) | ≤ 2 | 0.71 | 0.72 | 0.70 | 0.90 | met |
+| heater turn-off after rst_n falls at code 448 (whole, project row) | ≤ 10 ns | 1.83 ns | | | | met |
+| heater duty while reset is held (whole, project row) | 0 | 0% | | | | met |
+| heater duty from the release to the first live edge (whole, project row) | 0 | 0% | | | | met |
+| heater current while vdd < 0.7 V (supply, project row) | ≤ 10 µA | | 4.10 µA | | 3.97 µA | met |
+| heater current after a 50 ns loss of vdd (supply, project row) | ≤ 10 µA | | 0.01 µA | | 0.07 µA | met |
+| heater current while vhv ramps after vdd (supply, project row) | ≤ 10 µA | | 2.29 µA | | 2.88 µA | met |
 | periods lost after power-up (supply, project row) | 0 | | 0 | | 0 | met |
 | ramp source start-up after vdd (startup, project row) | ≤ 1 µs | 0.26 µs | 0.20 µs | 0.42 µs | 0.37 µs | met |
 | current ratio sigma (matching, 20 samples, project row) | ≤ 2% | 0.60% | | | | met |
 | comparator offset sigma at 0.22 V (matching, project row) | ≤ 2.2 mV | 1.79 mV | | | | met |
 
-The drawn array signs off alone in signoff/cap_array.toml (SIGNOFF PASS in run C5): DRC, LVS,
+The drawn array signs off alone in signoff/cap_array.toml (SIGNOFF PASS in run C9): DRC, LVS,
 its extraction, the carry step from 127 to 128 and the worst measured one-code step, and a
 planted layout fault that LVS and the step row both catch. Its layout is in
 doc/cap_array_layout.png. The planted circuit fault (comparator inputs swapped) is caught by the
-whole bench at tt, which reads a duty error of 50% under it.
+whole bench at tt.
+
+The pwm bench, which carries the function rows, was also run once at the seven crossings of the
+specification's ranges, outside CI, and meets every row there (doc/crossings.rst, with the block
+benches at the same corners).
 
 The model, the logic bench and flow, the routed logic delays and two of the planted faults are
 not done yet. The comparator's lag behind a slow ramp misses the 2 ns of the architecture
-(doc/notes/comparator-delay.md), and the run-time budgets are met only when the times are scaled
-to the machine that they were set on. Everything that is not met or not built is in signoff/pending,
-which CI prints. The block benches at the crossings of the specification's ranges are in
-doc/crossings.rst.
+(doc/notes/comparator-delay.md), and three of the run-time budgets are missed. Everything that is
+not met or not built is in signoff/pending, which CI prints.
 
-Wall time of each run in C5, with up to eight runs sharing the 8 cores:
+Wall time of each run in C9, with up to eight runs sharing the 8 cores:
 
 | bench | runs | wall time of one run |
 | --- | --- | --- |
-| whole | tt | 325 s |
-| pwm | four corners | 279 to 316 s |
-| testmode | four corners | 218 to 272 s |
-| supply | ss_cold, ff_hot | 158 to 162 s |
-| mismatch | 20 samples at tt | 98 to 144 s |
-| power | tt | 110 s |
-| heater | four supply pairs at ss_hot | 32 to 37 s |
-| startup | four corners | 6 to 8 s |
-| matching | 20 samples at tt | 2 to 4 s |
+| whole | tt | 392 s |
+| pwm | four corners | 332 to 387 s |
+| testmode | four corners | 174 to 190 s |
+| supply | ss_cold, ff_hot | 123 to 132 s |
+| mismatch | 20 samples at tt | 112 to 160 s |
+| power | tt | 171 s |
+| heater | four supply pairs at ss_hot | 45 to 52 s |
+| startup | four corners | 6 s |
+| matching | 20 samples at tt | 2 to 3 s |
 
-CI wall time: 1063 s for `.ci/run` in C5, which ended SIGNOFF PASS for cap_array and SIGNOFF
-OPEN for tauheat. The planted fault took 254 s of it. Run C6, the same on a clean clone of
-commit aaeb48d (which changes the supply bench's error path and the documents), gave every
-figure equal to C5 with the same verdicts, in 1240 s. Run C7, on a clean clone of commit 2d36b44
-in /tmp, did the same in 978 s (its lock check was not applicable there, because the shared
-folder that it compares with lies beside the project's own folder).
+CI wall time: 1124 s for `.ci/run` in C9, which ended SIGNOFF PASS for cap_array and SIGNOFF
+OPEN for tauheat. The planted fault took 296 s of it.
 
-User time of one run at tt, six runs sharing the 8 cores (`bash -c 'time signoff sim
-signoff/tauheat.toml BENCH --corner tt -j 1'` on the circuit of commit a594923, supply at
-ss_cold): whole 312 s, pwm 299 s, testmode 234 s, supply 135 s and a mismatch sample 110 s. The
-budgets are 240 s for a run and 90 s for a sample. The same whole run of commit 767b3a1, which
-took 233 s alone in an earlier session, took 345 s here, so this machine runs about 1.5 times
-slower than the one that the budgets were set on.
+User time of one run, started side by side with up to six sharing the 8 cores (`bash -c 'time
+signoff sim signoff/tauheat.toml BENCH --corner tt -j 1'` on commit 5669f20, supply at ss_cold,
+mismatch with two samples): whole 302 s, pwm 284 s, testmode 182 s, power 123 s, supply 131 s and
+a mismatch sample 116 s. The budgets are 240 s for a run and 90 s for a sample. The five periods
+of the trim search and the third blank period added about four periods to every bench that
+searches.
 
-The notes also cite run C3, `.ci/run` on a clean clone of commit 9bcff34 (931 s), which
-came before the ramp source's start-up pull-down, the onset store fix and the new vdd monitor.
+The notes and the design review also cite earlier runs of `.ci/run` on clean clones: C3 (commit
+9bcff34, 931 s) and C5 (commit a594923, 1063 s). They came before the repair of the first live
+period, the bracketing trim search, the new heat sense and the reset and vdd-first rows.
 
 ## Running it
 
@@ -119,7 +127,8 @@ The project's own tests (measurement code, code sources and sizing tables):
     make test
 
 `make layout` draws the core into build/gds, `make signoff` runs every bench at every corner
-its rows name, `make crossings` runs the block benches at the crossing corners, `make tables`
+its rows name, `make crossings` runs the block benches and the pwm bench at the crossing corners
+(`JOBS=8` runs eight at a time), `make tables`
 rebuilds the sizing tables in tables/ and `.ci/run` does what CI does.
 
 ## Tools

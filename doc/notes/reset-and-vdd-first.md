@@ -99,7 +99,8 @@ The largest point-by-point current in the same span was 2.39 uA there, so the 20
 out no spike of note in this case. The rest of the bench follows the three blank periods (8 to 10),
 so vdd is still lost 150 ns into the fourth live period.
 
-`signoff sim signoff/tauheat.toml supply --corner ss_cold,ff_hot -j 1`, schematic:
+`signoff sim signoff/tauheat.toml supply --corner ss_cold,ff_hot -j 1` on commit bbe4cb9, ahead of
+the new heat sense, schematic:
 
 | figure | ss_cold | ff_hot |
 | --- | --- | --- |
@@ -112,4 +113,6 @@ so vdd is still lost 150 ns into the fourth live period.
 | heater_off_vdd (V) | 1.24 | 1.06 |
 | powerup_lost_periods | 0 | 0 |
 
-The figures that the README lists for this bench read as in its run C5.
+The figures that the README lists for this bench read as in its run C5. With the native pass device
+of the heat sense and its first keeper, vdd_first_ua rose to 11.6 uA at ff_hot, and the longer keeper
+brought it back to 2.88 uA (doc/notes/sense-kick.md).
