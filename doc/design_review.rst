@@ -204,8 +204,8 @@ run that each row names, at tt unless a row says otherwise.
      - Three blank periods, so the store runs at the threshold of a whole integration, and the
        ramp resets take blank at the rise of settle (doc/notes/first-live-period.md). This changes
        the plan's two blank periods.
-     - pwm bench, row first_live_pulse at the four corners; 0.003 to 0.24 LSB at the eleven
-       corners of doc/crossings.rst
+     - pwm bench, row first_live_pulse: 0.014 to 0.109 LSB at the four corners in run C9, and
+       0.003 to 0.24 LSB at the eleven corners of doc/crossings.rst
    * - D7
      - The trim search stopped after a fixed three periods, so a first estimate more than one
        code off kept a code on the wrong side of T/2.
@@ -237,12 +237,12 @@ run that each row names, at tt unless a row says otherwise.
      - serious
      - rst_n falls 0.3 T into a code 448 pulse with 448 held through the reset; the bench prints
        the turn-off time and the duty while reset is held (doc/notes/reset-and-vdd-first.md).
-     - whole bench, rows reset_turn_off, reset_duty and blank_duty
+     - whole bench, rows reset_turn_off, reset_duty and blank_duty: 1.83 ns, 0% and 0% in run C9
    * - D12
      - The vdd-first case of the supply rows read 0 by construction, because vdd was above 0.7 V.
      - minor
      - The supply bench ramps vhv with vdd present and rst_n low, and a row holds that current.
-     - supply bench, row heater_off_vdd_first at ss_cold and ff_hot
+     - supply bench, row heater_off_vdd_first: 2.29 and 2.88 uA at ss_cold and ff_hot in run C9
    * - D13
      - The heater edges kicked the sense node 0.6 to 0.8 V below vss, forward-biasing a drain at
        every edge, and put up to 2.7 V across thin gates at ff_hot.
