@@ -37,7 +37,8 @@ Xb_onset onset_cmp vss vss vdd vdd onset sky130_fd_sc_hd__buf_2
 * blank for the ramp resets, taken at the rise of settle
 * blank falls about 2 ns ahead of settle, so the ramp resets would drop for that long at the first
 * live edge. The comparators' gates then left the threshold and came back with charge that moved
-* it by 0.4%, and the first live pulse came out about a code short.
+* it by 0.4%, and the first live pulse came out about a code short. blank must reach this flip-flop
+* before settle rises, as phase must reach period_ref, or the ramps stay held one period more.
 XS settle blank rst_n vss vss vdd vdd blank_settled sky130_fd_sc_hd__dfstp_1
 
 * the replica is reset from settle to the release and from its crossing to the next settle
