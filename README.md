@@ -102,7 +102,9 @@ Wall time of each run in C9, with up to eight runs sharing the 8 cores:
 | matching | 20 samples at tt | 2 to 3 s |
 
 CI wall time: 1124 s for `.ci/run` in C9, which ended SIGNOFF PASS for cap_array and SIGNOFF
-OPEN for tauheat. The planted fault took 296 s of it.
+OPEN for tauheat. The planted fault took 296 s of it. Run C10, the same on a clean clone of commit
+cbf2a81 (which changes only the documents after C9), gave the same verdicts in 1015 s, with the
+same function, first-pulse and vdd-first figures.
 
 User time of one run, started side by side with up to six sharing the 8 cores (`bash -c 'time
 signoff sim signoff/tauheat.toml BENCH --corner tt -j 1'` on commit 5669f20, supply at ss_cold,
