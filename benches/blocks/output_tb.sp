@@ -94,34 +94,20 @@ let overhead_uw = (p_supply_avg - p_heater_avg)*1e6
 echo "overhead_uw = $&overhead_uw"
 
 * excursions past the rails over the whole run, at sensed and at the buffer nodes between it and heat_on
-let sense_over = vecmax(v(xswitch.sensed) - v(vdd))
-let sense_under = vecmax(-v(xswitch.sensed))
-let buffer_over = vecmax(v(xswitch.sensed_n) - v(vdd))
-let buffer_under = vecmax(-v(xswitch.sensed_n))
-let inner_over = vecmax(v(xswitch.heat_on_n) - v(vdd))
-let inner_under = vecmax(-v(xswitch.heat_on_n))
-if inner_over gt buffer_over
-  let buffer_over = inner_over
-end
-if inner_under gt buffer_under
-  let buffer_under = inner_under
-end
-let sense_over_vdd_v = 0
-let sense_under_vss_v = 0
-let buffer_over_vdd_v = 0
-let buffer_under_vss_v = 0
-if sense_over gt 0
-  let sense_over_vdd_v = sense_over
-end
-if sense_under gt 0
-  let sense_under_vss_v = sense_under
-end
-if buffer_over gt 0
-  let buffer_over_vdd_v = buffer_over
-end
-if buffer_under gt 0
-  let buffer_under_vss_v = buffer_under
-end
+let sense_over_vdd_v = vecmax(v(xswitch.sensed) - v(vdd))
+let sense_under_vss_v = vecmax(-v(xswitch.sensed))
+let buffer_over_vdd_v = vecmax(v(xswitch.sensed_n) - v(vdd))
+let inner = vecmax(v(xswitch.heat_on_n) - v(vdd))
+let buffer_over_vdd_v = buffer_over_vdd_v + (inner - buffer_over_vdd_v) * (inner gt buffer_over_vdd_v)
+let buffer_under_vss_v = vecmax(-v(xswitch.sensed_n))
+let inner = vecmax(-v(xswitch.heat_on_n))
+let buffer_under_vss_v = buffer_under_vss_v + (inner - buffer_under_vss_v) * (inner gt buffer_under_vss_v)
+
+* a node that stays inside its rails reads 0
+let sense_over_vdd_v = abs(sense_over_vdd_v) * (sense_over_vdd_v gt 0)
+let sense_under_vss_v = abs(sense_under_vss_v) * (sense_under_vss_v gt 0)
+let buffer_over_vdd_v = abs(buffer_over_vdd_v) * (buffer_over_vdd_v gt 0)
+let buffer_under_vss_v = abs(buffer_under_vss_v) * (buffer_under_vss_v gt 0)
 echo "sense_over_vdd_v = $&sense_over_vdd_v"
 echo "sense_under_vss_v = $&sense_under_vss_v"
 echo "buffer_over_vdd_v = $&buffer_over_vdd_v"
