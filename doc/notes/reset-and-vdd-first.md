@@ -48,8 +48,8 @@ of these failures.
 
 ### Results
 
-`signoff sim signoff/tauheat.toml whole --corner tt -j 1` on the schematic with the extracted array,
-264 s of wall time with one other run beside it:
+`signoff sim signoff/tauheat.toml whole --corner tt -j 1` on commit c79784f, on the schematic with the
+extracted array, 264 s of wall time with one other run beside it:
 
 | figure | tt |
 | --- | --- |
@@ -58,6 +58,8 @@ of these failures.
 | blank_duty_pct | 0 |
 | reset_off_ns | 1.83 |
 | reset_duty_pct | 0 |
+
+Run C9 of the README, on a later tree, reads 1.04%, 0%, 1.83 ns and 0% for the same four figures.
 
 The worst duty error is period 29 (code 100, 20.57%), and the first live period reads 20.49%. In the
 written-out waveform of a copy of that deck, the heater node passed vhv/2 1.8 ns after rst_n and
@@ -113,6 +115,6 @@ the new heat sense, schematic:
 | heater_off_vdd (V) | 1.24 | 1.06 |
 | powerup_lost_periods | 0 | 0 |
 
-The figures that the README lists for this bench read as in its run C5. With the native pass device
+The figures that the README listed for the supply bench before read as in its run C5. With the native pass device
 of the heat sense and its first keeper, vdd_first_ua rose to 11.6 uA at ff_hot, and the longer keeper
 brought it back to 2.88 uA (doc/notes/sense-kick.md).

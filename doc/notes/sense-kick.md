@@ -107,14 +107,15 @@ from the operating points above) has not been checked under mismatch.
 
 ## Keeper length
 
-The first keeper was 0.42/1. In the sign-off run of the supply bench on the tree that carried it,
+The first keeper was 0.42/1. In `.ci/run` on a clean clone of be4accd, which carried it,
 the vdd-first row read 11.6 uA at ff_hot against 10 uA. With vdd up and rst_n low, vhv and heat
 fall to 0 and ramp back, and while heat passes through the XMb1 trip point sensed_n is low, so the
 keeper drives current from vdd through XMpass into the heater pin, up to 16 uA at the peak. The
 keeper is now 0.42/4, which cuts the peak to about 6 uA. The keeper sets no timing edge, because
 heat_on flips where XMpass alone has taken sensed.
 
-`signoff sim` on the tree with the longer keeper, schematic:
+`signoff sim` on commit 50fe1c7 for the longer keeper, and for the first keeper the supply runs of
+`.ci/run` on a clean clone of be4accd and the output runs of the table above, schematic:
 
 | run | figure | keeper 1 um | keeper 4 um |
 | --- | --- | --- | --- |
