@@ -2,15 +2,17 @@
 * after its transient
 *
 * The bench sets arm_count, tclk_period, and armK and window_endK for K = 1 to arm_count: arming
-* K and the end of its tester clock window. The pulse of an arming is the first whole stretch with
+* K and the end of its tester clock window. It also sets setup_error, 0 when its own set-up held
+* and 255 when it did not. The pulse of an arming is the first whole stretch with
 * the heater node below vhv/2 that starts at least four tester cycles after the arming, and its
 * count is the frame on test_sdo, MSB first, sampled in the middle of each bit from the rise of
 * test_valid. count_error is the worst difference between count and width in tester cycles, and
-* 255 where the pulse or the frame is missing.
+* 255 where the pulse or the frame is missing or the set-up failed.
 
 .control
-let count_error = 0
-let heat_half = mean(v(vhv)) / 2
+let count_error = setup_error
+* vhv may ramp up at the start of the run, so the threshold is half its final value
+let heat_half = vecmax(v(vhv)) / 2
 let arm_index = 0
 while arm_index lt arm_count
   let arm_number = arm_index + 1

@@ -14,8 +14,11 @@
 .csparam period={period} first_edge={first_edge}
 
 * supplies
+* vhv starts at vhv_from and ramps to {vhv} in vhv_ramp from vhv_start. By default it holds {vhv}
+* from time 0, and the ramp lies beyond the end of every run, as the second reset does.
+.param vhv_from={vhv} vhv_start=1 vhv_ramp=500n
 Vdd vdd 0 {vdd}
-Vhv vhv 0 {vhv}
+Vhv vhv 0 pwl(0 {vhv_from} {vhv_start} {vhv_from} {vhv_start + vhv_ramp} {vhv})
 Vpgnd pgnd 0 0
 
 * clock through 50 ohm with 1 ns edges; gap=1 removes the rising edge number gap_edge

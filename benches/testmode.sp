@@ -11,9 +11,13 @@
 * The count is judged against the pulse width measured in the same run, so the bench needs no
 * trim search, and its codes start at edge 6, the first one after blank, in place of the
 * harness's search codes.
+* vdd comes first. vhv stays at 0 V until 100 ns after rst_n is released and is up 600 ns later,
+* ahead of the first arming. The heater node sits at 0 V until then, so heat_on is high as the
+* counter leaves reset and falls when vhv comes up, and every arming follows that start.
 .param code6=0 code7=128 code8=384 code9=384 code10=511 code11=511 code12=0 code13=0
 + code14=128 code15=384 code16=384 code17=511 code18=511
 .func edge(k) {first_edge + (k - 1) * period}
+.param vhv_from=0 vhv_start=111n
 .param test_mode=1 tclk_lead=10n arm_lead=30n frame=100n tclk_shift={tclk_period / 2}
 .param arm1={edge(6) - arm_lead} arm2={edge(7) - arm_lead} arm3={edge(8) - arm_lead}
 + arm4={edge(10) - arm_lead} arm5={edge(12) - arm_lead} arm6={edge(14) - arm_lead}
@@ -42,7 +46,7 @@
 
 .control
 set num_threads=1
-save v(heat) v(vhv) v(test_sdo) v(test_valid)
+save v(heat) v(vhv) v(test_sdo) v(test_valid) v(heat_on) v(rst_n)
 let tstop = window_end8 + 5e-9
 .endc
 
@@ -52,6 +56,19 @@ let tstop = window_end8 + 5e-9
 set num_threads=1
 tran 1n $&tstop
 let arm_count = 8
+
+* heat_on must be high at the release and fall before the first arming
+let setup_error = 0
+meas tran release when v(rst_n)=$&logic_half rise=1
+meas tran sense_at_release find v(heat_on) at=$&release
+let sense_fall = -1
+meas tran sense_fall when v(heat_on)=$&logic_half fall=1 from=$&release
+if (sense_at_release lt logic_half) or (sense_fall lt release) or (sense_fall gt arm1)
+  echo "Error: heat_on is not high at the release of rst_n or does not fall before the first arming"
+  let setup_error = 255
+end
+let sense_fall_ns = sense_fall * 1e9
+echo "heat_on falls at $&sense_fall_ns ns"
 .endc
 
 .include $ROOT/benches/count_frame.inc

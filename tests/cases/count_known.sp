@@ -42,6 +42,7 @@ Rsdo test_sdo 0 1k
 set num_threads=1
 tran 0.1n 2u
 let arm_count = 2
+let setup_error = 0
 .endc
 
 .include $ROOT/benches/count_frame.inc
