@@ -8,6 +8,8 @@ module tauheat_logic_tb;
 
     localparam real PERIOD = 500.0;
     localparam real TCLK_PERIOD = 5.0;
+    // The specification's 2 counts. Against the model's clean edges the counter should be within
+    // one count (tester-cycle quantisation), so the worst error is printed too.
     localparam int  COUNT_TOLERANCE = 2;
 
     // The model's design values put the crossing at code 0 only 0.7 ns after the onset at mid
