@@ -178,7 +178,8 @@ run that each row names, at tt unless a row says otherwise.
      - The test counter read 0 when a gap shorter than a tester cycle followed an in-flight
        pulse (code 511 at ss_cold, 2.7 ns gap).
      - serious
-     - Two edges in one cycle are read against the level before them.
+     - Two edges in one cycle are read against the heater level, now the level after them
+       (row D14).
      - testmode bench in run C5: count error 0.70 to 0.88; doc/notes/test-counter-gap.md
    * - D4
      - After power-up the shared source gate took about 4.8 us to settle at ss_cold.
@@ -252,3 +253,14 @@ run that each row names, at tt unless a row says otherwise.
        heat crosses the threshold (doc/notes/sense-kick.md).
      - output block bench at the eleven corners: sense node within 0.032 V of the rails; supply
        bench, row heater_off_vdd_first
+   * - D14
+     - After a vdd-first power-up (rst_n released while vhv is still off, so heat_on is high
+       and falls later) the test counter read the heater level inverted until the next reset.
+       A code 0 pulse within one tester cycle read about 100 counts and a code 511 gap read 0.
+     - serious
+     - The level comes from its own two-flop synchroniser of heat_on, and two edges in one cycle
+       are read against the level after them (note: Test counter after a vdd-first power-up).
+     - logic bench (model): 0 failures and 0 unknown outputs after reset on commit 9150f0c,
+       against 2 failures (100 and 0 counts) with the earlier counter; testmode bench with vhv
+       ramped after the release (schematic with the extracted array): count error 0.716 at tt,
+       0.715 at ss_cold and 0.901 at ff_hot, against 255 at ss_cold with the earlier counter

@@ -82,7 +82,11 @@ The pwm bench, which carries the function rows, was also run once at the seven c
 specification's ranges, outside CI, and meets every row there (doc/crossings.rst, with the block
 benches at the same corners).
 
-The model, the logic bench and flow, the routed logic delays and two of the planted faults are
+The logic bench runs the logic in Icarus around the real-number model. It checks the code path
+for every code, blank and phase after reset, and the test counter against the model's pulse
+widths, also after a vdd-first power-up, and it counts unknown outputs after resets at random
+points. A planted logic fault (the count shifted out LSB first) is caught by it. The model
+bench, the logic flow, the routed logic delays and the planted circuit fault that moves a model figure are
 not done yet. The comparator's lag behind a slow ramp misses the 2 ns of the architecture
 (doc/notes/comparator-delay.md), and three of the run-time budgets are missed. Everything that is
 not met or not built is in signoff/pending, which CI prints.

@@ -21,3 +21,7 @@ before, they are a short pulse and count 0, as before. With the heater on before
 short gap, so the next pulse has begun and the counter starts at 1. The testmode bench at
 ss_cold then read a count error of 0.717 (`signoff sim signoff/tauheat.toml testmode --corner
 ss_cold` on commit e9f2792, schematic with the extracted array).
+
+The level before the cycle was the parity of the two toggles, which a vdd-first power-up
+inverts. The counter now reads the level after the two edges from a synchroniser of its own
+(note: Test counter after a vdd-first power-up).
