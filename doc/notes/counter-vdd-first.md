@@ -68,6 +68,12 @@ CORNER`, schematic with the extracted array:
 | parity (c847d5d counter on the bench of commit bf8f6e5) | 0.716 | 255 | not run |
 | synchronised level (commit bf8f6e5) | 0.716 | 0.715 | 0.901 |
 
+We also wrote out the waveforms of a copy of the tt run (ngspice on its run.sp, with heat,
+heat_on, vhv, rst_n, clk and blank saved). With the heater off, heat followed vhv within 2 mV
+through the ramp. heat_on stayed at 1.8 V from time 0 through the release of rst_n at 11 ns and
+fell at 200.8 ns, when heat passed 0.90 V, and it had no other edge until the first code 0 pulse
+at 1218 ns.
+
 The parity counter passes at tt, because at both tester clock phases each edge of the 4.76 ns
 pulse at code 0 and of the 4.0 ns gap at code 511 fell in a cycle of its own. At ss_cold the pulse
 at code 0 is 3.58 ns and the gap about 2.9 ns, and with the tester clock half a cycle late both
