@@ -384,6 +384,7 @@ def run_model(directory, params_path, trim):
     for source in sources:
         if not source.is_file():
             raise BenchError(f"missing {source}")
+    directory = directory.resolve()
     binary = directory / "model_codes.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary),
                                f"-Pmodel_codes.PARAMS=\"{params_path}\""] + [str(s) for s in sources],

@@ -74,27 +74,32 @@ echo "window_ns = $&window_ns"
 echo "i_ref_ua = $&i_ref_ua"
 
 * one code a slot, times from the start of the slot
+* The ramps are timed to the threshold held before the release. A comparator's reset kicks the
+* threshold node for about a nanosecond, and the code-1 ramp at a slow corner crossed inside the
+* onset comparator's kick, which put the crossing 0.9 ns early. The kicks reach done, so they
+* stay in the comparator lag.
 let slot = 0
 while slot lt slot_count
   let edge = slot_edges[slot]
   let slot_end = edge + slot_lengths[slot]
+  let quiet = edge + 1n
+  let vth_held = -1
   let release = -1
   let onset_release = -1
   let ramp_at_vth = -1
   let done_rise = -1
   let onset_at_vth = -1
   let onset_rise = -1
+  meas tran vth_held find v(vth) at=$&quiet
   meas tran release when v(ramp_rst)=$&half fall=1 from=$&edge to=$&slot_end
   meas tran onset_release when v(onset_rst)=$&half fall=1 from=$&edge to=$&slot_end
-  meas tran ramp_at_vth when v(ramp)=v(vth) rise=1 from=$&release to=$&slot_end
+  meas tran ramp_at_vth when v(ramp)=$&vth_held rise=1 from=$&release to=$&slot_end
   meas tran done_rise when v(done)=$&half rise=1 from=$&release to=$&slot_end
-  meas tran onset_at_vth when v(ionset)=v(vth) rise=1 from=$&onset_release to=$&slot_end
+  meas tran onset_at_vth when v(ionset)=$&vth_held rise=1 from=$&onset_release to=$&slot_end
   meas tran onset_rise when v(onset_cmp)=$&half rise=1 from=$&onset_release to=$&slot_end
-  let vth_now = -1
-  meas tran vth_now find v(vth) at=$&ramp_at_vth
   let code = slot_codes[slot]
-  if (release lt edge) or (onset_release lt edge) or (ramp_at_vth lt release) or (done_rise lt release) or (onset_at_vth lt onset_release) or (onset_rise lt onset_release)
-    echo "Error: slot $&slot (code $&code) misses an edge, a release or a crossing"
+  if (vth_held le 0) or (release lt edge) or (onset_release lt edge) or (ramp_at_vth lt release) or (done_rise lt release) or (onset_at_vth lt onset_release) or (onset_rise lt onset_release)
+    echo "Error: slot $&slot (code $&code) misses its threshold, a release or a crossing"
   end
   let release_ns = (release - edge) * 1e9
   let onset_release_ns = (onset_release - edge) * 1e9
@@ -102,7 +107,7 @@ while slot lt slot_count
   let done_ns = (done_rise - edge) * 1e9
   let onset_ramp_ns = (onset_at_vth - edge) * 1e9
   let onset_ns = (onset_rise - edge) * 1e9
-  echo "slot $&slot code $&code release_ns $&release_ns onset_release_ns $&onset_release_ns ramp_ns $&ramp_ns done_ns $&done_ns onset_ramp_ns $&onset_ramp_ns onset_ns $&onset_ns vth_v $&vth_now"
+  echo "slot $&slot code $&code release_ns $&release_ns onset_release_ns $&onset_release_ns ramp_ns $&ramp_ns done_ns $&done_ns onset_ramp_ns $&onset_ramp_ns onset_ns $&onset_ns vth_v $&vth_held"
   let slot = slot + 1
 end
 .endc
