@@ -82,8 +82,18 @@ The pwm bench, which carries the function rows, was also run once at the seven c
 specification's ranges, outside CI, and meets every row there (doc/crossings.rst, with the block
 benches at the same corners).
 
-The model, the logic bench and flow, the routed logic delays and two of the planted faults are
-not done yet. The comparator's lag behind a slow ramp misses the 2 ns of the architecture
+The real-number model is held to the transistors by the model bench (doc/notes/model.md). Its
+figures below come from `signoff sim signoff/tauheat.toml model` at each corner on commit
+5e1d43c, not from C9, with the array from its extraction and every other block from its
+schematic:
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | state |
+| --- | --- | --- | --- | --- | --- | --- |
+| model against the transistors at codes 64 to 448 (model) | ≤ 1% | 0.20% | 0.20% | 0.18% | 0.21% | met |
+| model DNL over all codes but 255 to 256 (model) | ≤ 1 LSB | 0.47 | 0.37 | 0.35 | 0.59 | met |
+
+The logic bench and flow, the routed logic delays and the planted logic fault are not done yet.
+The comparator's lag behind a slow ramp misses the 2 ns of the architecture
 (doc/notes/comparator-delay.md), and three of the run-time budgets are missed. Everything that is
 not met or not built is in signoff/pending, which CI prints.
 
