@@ -76,7 +76,7 @@ echo "i_ref_ua = $&i_ref_ua"
 * one code a slot, times from the start of the slot
 * The ramps are timed to the threshold held before the release. A comparator's reset kicks the
 * threshold node for about a nanosecond, and the code-1 ramp at a slow corner crossed inside the
-* onset comparator's kick, which put the crossing 0.9 ns early. The kicks reach done, so they
+* onset comparator's kick, which put the crossing 0.8 ns early. The kicks reach done, so they
 * stay in the comparator lag.
 let slot = 0
 while slot lt slot_count

@@ -76,7 +76,8 @@ The drawn array signs off alone in signoff/cap_array.toml (SIGNOFF PASS in run C
 its extraction, the carry step from 127 to 128 and the worst measured one-code step, and a
 planted layout fault that LVS and the step row both catch. Its layout is in
 doc/cap_array_layout.png. The planted circuit fault (comparator inputs swapped) is caught by the
-whole bench at tt.
+whole bench at tt. A second one, the enables of array bits 5 and 6 swapped in the core, moves the
+model's agreement to 6.38% at tt (model bench in a patched copy, doc/notes/model.md).
 
 The pwm bench, which carries the function rows, was also run once at the seven crossings of the
 specification's ranges, outside CI, and meets every row there (doc/crossings.rst, with the block
@@ -138,6 +139,7 @@ The project's own tests (measurement code, code sources and sizing tables):
 
     make test
 
+`signoff sim signoff/tauheat.toml model --corner tt` runs the model bench at one corner,
 `make layout` draws the core into build/gds, `make signoff` runs every bench at every corner
 its rows name, `make crossings` runs the block benches and the pwm bench at the crossing corners
 (`JOBS=8` runs eight at a time), `make tables`
@@ -157,7 +159,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | spice/ | one subcircuit per block and tauheat_core.spice, which connects them |
 | rtl/ | tauheat_ctrl.sv and tauheat_count.sv |
 | benches/ | the ngspice decks that signoff runs, their shared harness and block testbenches |
-| scripts/ | gm/ID and delay table generators, code source generator, cap_array drawing script |
+| scripts/ | gm/ID and delay table generators, code source generator, cap_array drawing script, model bench |
+| model/ | the real-number model and its design-value parameters |
 | tables/ | generated sizing tables |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, block runs at the crossings, layout picture and notes on design failures |
