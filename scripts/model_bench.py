@@ -120,6 +120,10 @@ def slot_rows(text):
     return [rows[slot] for slot in range(len(SLOT_CODES))]
 
 
+def first_slot_vth(text):
+    return check_range("vth_v", slot_rows(text)[0]["vth_v"], 0.15, 0.8)
+
+
 def derive(ramps_text, source_text, output_text):
     """Model parameters from the three block runs, each checked against its plausible range."""
     window_ns = check_range("window_ns", figure(ramps_text, "window_ns"), 0.99 * PERIOD_NS,
@@ -275,14 +279,20 @@ class Runner:
 
     def ngspice(self, name, deck):
         with self.slots:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.directory,
-                                    env=self.environment, capture_output=True, text=True)
+            result = run_tool(["ngspice", "-b", deck.name], cwd=self.directory, env=self.environment)
         text = result.stdout + result.stderr
         (self.directory / f"{name}.log").write_text(text)
         if result.returncode != 0:
             raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
         check_log(name, text)
         return text
+
+
+def run_tool(command, **options):
+    try:
+        return subprocess.run(command, capture_output=True, text=True, **options)
+    except OSError as error:
+        raise BenchError(f"cannot run {command[0]}: {error}")
 
 
 def template(name):
@@ -386,13 +396,11 @@ def run_model(directory, params_path, trim):
             raise BenchError(f"missing {source}")
     directory = directory.resolve()
     binary = directory / "model_codes.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary),
-                               f"-Pmodel_codes.PARAMS=\"{params_path}\""] + [str(s) for s in sources],
-                              capture_output=True, text=True)
+    compiled = run_tool(["iverilog", "-g2012", "-o", str(binary), f"-Pmodel_codes.PARAMS=\"{params_path}\""]
+                        + [str(source) for source in sources])
     if compiled.returncode != 0:
         raise BenchError(f"model: iverilog failed\n{compiled.stdout}{compiled.stderr}")
-    result = subprocess.run(["vvp", "-n", str(binary), f"+trim={trim}", "+model_trace"],
-                            cwd=directory, capture_output=True, text=True)
+    result = run_tool(["vvp", "-n", str(binary), f"+trim={trim}", "+model_trace"], cwd=directory)
     text = result.stdout + result.stderr
     (directory / "model.log").write_text(text)
     if result.returncode != 0 or re.search(r"(?i)fatal|error", text):
@@ -429,7 +437,7 @@ def main():
     def whole():
         try:
             outcome["whole"] = runner.ngspice("whole", runner.deck("whole", template("whole")))
-        except BenchError as error:
+        except Exception as error:
             outcome["whole_error"] = error
 
     thread = threading.Thread(target=whole)
@@ -437,7 +445,7 @@ def main():
     try:
         (directory / "ramp_slots.spice").write_text(slot_stimulus(vdd))
         ramps = runner.ngspice("ramps", runner.deck("ramps", template("ramps")))
-        vth = figure_first_slot_vth(ramps)
+        vth = first_slot_vth(ramps)
         source = runner.ngspice("source", runner.deck("source", source_deck(), {"vmid": f"{vth / 2:.6f}"}))
         output = runner.ngspice("output", runner.deck("output", template("output")))
     finally:
@@ -459,10 +467,6 @@ def main():
         print(f"code {code}: model {model_duty[code]:.4f} %, transistors {transistor[code]:.4f} %")
     print(f"agree_pct = {agreement_pct(model_duty, transistor):.4f}")
     print(f"dnl_lsb = {dnl_lsb(widths):.4f}")
-
-
-def figure_first_slot_vth(text):
-    return check_range("vth_v", slot_rows(text)[0]["vth_v"], 0.15, 0.8)
 
 
 if __name__ == "__main__":

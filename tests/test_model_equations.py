@@ -72,9 +72,7 @@ def sweep(tmp_path, params_path, trim):
 @pytest.mark.parametrize("trim", [16, 3])
 def test_widths_follow_the_equation(tmp_path, trim):
     params_path = ROOT / "model" / "nominal.params"
-    result = sweep(tmp_path, params_path, trim)
-    assert result.returncode == 0, result.stdout + result.stderr
-    widths = bench.model_widths(result.stdout)
+    widths = bench.model_widths(bench.run_model(tmp_path, params_path, trim))
     params = read_params(params_path)
     for code in (0, 1, 37, 128, 200, 255, 256, 300, 447, 511):
         assert widths[code] == pytest.approx(expected_width(params, code, trim), abs=0.002), code
@@ -86,8 +84,8 @@ def test_missing_parameter_stops_the_model(tmp_path):
     params_path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("c_bit5_ff")))
     result = sweep(tmp_path, params_path, 16)
     assert "has no c_bit5_ff" in result.stdout + result.stderr
-    with pytest.raises(bench.BenchError):
-        bench.model_widths(result.stdout)
+    with pytest.raises(bench.BenchError, match="has no c_bit5_ff"):
+        bench.run_model(tmp_path, params_path, 16)
 
 
 def test_sweep_without_trim_fails(tmp_path):
