@@ -83,6 +83,9 @@ block from its schematic.
 | ss_hot | 0.244 | 17 | −0.11, −0.18, +0.15, +0.14 | 0.179 | 0.348 | 156 |
 | ff_hot | 0.600 | 19 | −0.15, −0.21, +0.10, +0.13 | 0.206 | 0.589 | 167 |
 
+Commit ff2228f, which changes only how the bench reports a missing tool, gave the same
+agree_pct and dnl_lsb at tt in 179 s.
+
 At every corner the model puts the crossing 0.5 to 1 ns closer to the onset than the whole
 circuit does, so its lower-half pulses are a little short and its upper-half pulses a little
 long.
