@@ -76,7 +76,8 @@ The drawn array signs off alone in signoff/cap_array.toml (SIGNOFF PASS in run C
 its extraction, the carry step from 127 to 128 and the worst measured one-code step, and a
 planted layout fault that LVS and the step row both catch. Its layout is in
 doc/cap_array_layout.png. The planted circuit fault (comparator inputs swapped) is caught by the
-whole bench at tt.
+whole bench at tt. A second one, the enables of array bits 5 and 6 swapped in the core, moves the
+model's agreement to 6.38% at tt (model bench in a patched copy, doc/notes/model.md).
 
 The pwm bench, which carries the function rows, was also run once at the seven crossings of the
 specification's ranges, outside CI, and meets every row there (doc/crossings.rst, with the block
@@ -85,9 +86,20 @@ benches at the same corners).
 The logic bench runs the logic in Icarus around the real-number model. It checks the code path
 for every code, blank and phase after reset, and the test counter against the model's pulse
 widths, also after a vdd-first power-up, and it counts unknown outputs after resets at random
-points. A planted logic fault (the count shifted out LSB first) is caught by it. The model
-bench, the logic flow, the routed logic delays and the planted circuit fault that moves a model figure are
-not done yet. The comparator's lag behind a slow ramp misses the 2 ns of the architecture
+points. A planted logic fault (the count shifted out LSB first) is caught by it.
+
+The real-number model is held to the transistors by the model bench (doc/notes/model.md). Its
+figures below come from `signoff sim signoff/tauheat.toml model` at each corner on commit
+5e1d43c, not from C9, with the array from its extraction and every other block from its
+schematic:
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | state |
+| --- | --- | --- | --- | --- | --- | --- |
+| model against the transistors at codes 64 to 448 (model) | ≤ 1% | 0.20% | 0.20% | 0.18% | 0.21% | met |
+| model DNL over all codes but 255 to 256 (model) | ≤ 1 LSB | 0.47 | 0.37 | 0.35 | 0.59 | met |
+
+The logic flow and the routed logic delays are not done yet.
+The comparator's lag behind a slow ramp misses the 2 ns of the architecture
 (doc/notes/comparator-delay.md), and three of the run-time budgets are missed. Everything that is
 not met or not built is in signoff/pending, which CI prints.
 
@@ -132,6 +144,7 @@ The project's own tests (measurement code, code sources and sizing tables):
 
     make test
 
+`signoff sim signoff/tauheat.toml model --corner tt` runs the model bench at one corner,
 `make layout` draws the core into build/gds, `make signoff` runs every bench at every corner
 its rows name, `make crossings` runs the block benches and the pwm bench at the crossing corners
 (`JOBS=8` runs eight at a time), `make tables`
@@ -151,7 +164,8 @@ SIGNOFF OPEN means that everything that failed is on the pending list.
 | spice/ | one subcircuit per block and tauheat_core.spice, which connects them |
 | rtl/ | tauheat_ctrl.sv and tauheat_count.sv |
 | benches/ | the ngspice decks that signoff runs, their shared harness and block testbenches |
-| scripts/ | gm/ID and delay table generators, code source generator, cap_array drawing script |
+| scripts/ | gm/ID and delay table generators, code source generator, cap_array drawing script, model bench |
+| model/ | the real-number model and its design-value parameters |
 | tables/ | generated sizing tables |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, block runs at the crossings, layout picture and notes on design failures |
