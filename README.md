@@ -34,7 +34,7 @@ and a 200 MHz test-mode counter are SystemVerilog.
 
 ## Results
 
-The figures below come from run C9: `.ci/run` on a clean clone of commit 50fe1c7 with an empty
+The figures below come from run C12: `.ci/run` on a clean clone of commit e4db05e with an empty
 HOME, beside the shared folder so that the lock was compared, which ran `signoff run` on
 signoff/cap_array.toml and signoff/tauheat.toml on 8 cores. The drawn core, cap_array, is
 simulated from its extraction in every bench, and every other block from its schematic. Each
@@ -72,12 +72,14 @@ to a later one at the same code and trim.
 | current ratio sigma (matching, 20 samples, project row) | ≤ 2% | 0.60% | | | | met |
 | comparator offset sigma at 0.22 V (matching, project row) | ≤ 2.2 mV | 1.79 mV | | | | met |
 
-The drawn array signs off alone in signoff/cap_array.toml (SIGNOFF PASS in run C9): DRC, LVS,
+The drawn array signs off alone in signoff/cap_array.toml (SIGNOFF PASS in run C12): DRC, LVS,
 its extraction, the carry step from 127 to 128 and the worst measured one-code step, and a
 planted layout fault that LVS and the step row both catch. Its layout is in
 doc/cap_array_layout.png. The planted circuit fault (comparator inputs swapped) is caught by the
-whole bench at tt. A second one, the enables of array bits 5 and 6 swapped in the core, moves the
-model's agreement to 6.38% at tt (model bench in a patched copy, doc/notes/model.md).
+whole bench at tt (50.09% duty error in C12). A second one, the enables of array bits 5 and 6
+swapped in the core, moves the model's agreement to 6.33 to 6.40% at the four corners in C12
+(doc/notes/model.md), and the planted logic fault (the count shifted out LSB first) gives 19
+failed checks of the logic bench.
 
 The pwm bench, which carries the function rows, was also run once at the seven crossings of the
 specification's ranges, outside CI, and meets every row there (doc/crossings.rst, with the block
@@ -86,12 +88,14 @@ benches at the same corners).
 The logic bench runs the logic in Icarus around the real-number model. It checks the code path
 for every code, blank and phase after reset, and the test counter against the model's pulse
 widths, also after a vdd-first power-up, and it counts unknown outputs after resets at random
-points. A planted logic fault (the count shifted out LSB first) is caught by it.
+points. It reads 0 failed checks and 0 unknown outputs in C12. Its model runs at the design
+values of model/nominal.params, not at a corner.
 
-The real-number model is held to the transistors by the model bench (doc/notes/model.md). Its
-figures below come from `signoff sim signoff/tauheat.toml model` at each corner on commit
-5e1d43c, not from C9, with the array from its extraction and every other block from its
-schematic:
+The real-number model is held to the transistors by the model bench (doc/notes/model.md), which
+takes the model's parameters from block runs at the same corner. The figures below are the
+model's (its DNL) and the model's against the whole circuit (agreement), from C12, with the
+array from its extraction and every other block from its schematic. They equal those of
+`signoff sim signoff/tauheat.toml model` on commit 5e1d43c:
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | state |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -103,7 +107,8 @@ The comparator's lag behind a slow ramp misses the 2 ns of the architecture
 (doc/notes/comparator-delay.md), and three of the run-time budgets are missed. Everything that is
 not met or not built is in signoff/pending, which CI prints.
 
-Wall time of each run in C9, with up to eight runs sharing the 8 cores:
+Wall time of each run in C9, with up to eight runs sharing the 8 cores (in C12 the model bench
+took 226 to 258 s a corner, and whole and pwm at tt 476 and 463 s):
 
 | bench | runs | wall time of one run |
 | --- | --- | --- |
@@ -117,7 +122,10 @@ Wall time of each run in C9, with up to eight runs sharing the 8 cores:
 | startup | four corners | 6 s |
 | matching | 20 samples at tt | 2 to 3 s |
 
-CI wall time: 1124 s for `.ci/run` in C9, which ended SIGNOFF PASS for cap_array and SIGNOFF
+CI wall time: 1745 s for `.ci/run` in C12, which ended SIGNOFF PASS for cap_array and SIGNOFF
+OPEN for tauheat with only the three flow rows open. The planted faults took 447 s of it, most
+of it the four model runs of the array fault. Before the model and logic benches, C9 took
+1124 s, which ended SIGNOFF PASS for cap_array and SIGNOFF
 OPEN for tauheat. The planted fault took 296 s of it. Run C10, the same on a clean clone of commit
 cbf2a81 (which changes only the documents after C9), gave the same verdicts in 1015 s, with the
 same function, first-pulse and vdd-first figures.
