@@ -167,7 +167,9 @@ def derive(ramps_text, source_text, output_text):
     onset_ramp_ns = slots[0]["onset_ramp_ns"] - slots[0]["release_ns"]
     params["c_onset_ff"] = check_range("c_onset_ff", currents["i_onset"] * onset_ramp_ns / vth, 10.0, 80.0)
 
-    # currents at every trim, I_ref scaled to the window's value
+    # currents at every trim, from the operating points
+    # C(c) and C_ref are both taken against these currents, so only their ratios reach the model.
+    # The window's own I_ref must still agree with the operating point's.
     scale = i_ref_window / currents["i_ref"]
     check_range("I_ref of the window against the operating point", scale, 0.97, 1.03)
     for code in range(32):
