@@ -47,7 +47,7 @@ clean:
 CROSSINGS := tt,ss_cold,ss_hot,ff_hot,ff_hot_low,sf_cold,fs_cold,sf_hot,fs_hot,ss_cold_rc_low,ff_hot_rc_high
 JOBS ?= 1
 crossings: rtl layout
-	for bench in pulse reset source startup comparator ramp output output_supply pwm; do \
+	for bench in pulse reset source startup comparator ramp output output_supply pwm testmode model; do \
 	  signoff sim benches/crossings/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
 	    --out build/crossings/$$bench || exit 1; \
 	done

@@ -229,6 +229,65 @@ The limits are 2% for the duty error and code 0, 98% for code 511, 1% for the st
 period the same bench missed the step at ss_cold_rc_low (10.8%), sf_cold (1.83%) and fs_cold
 (2.96%) (doc/notes/first-live-period.md).
 
+The model and the test counter at the crossings
+-----------------------------------------------
+
+The model bench and the testmode bench, which carry the model's rows and the count row, ran at
+the seven crossings too (``signoff sim benches/crossings/crossings.toml model --corner LIST -j 4``
+and the same for testmode with ``-j 3``), on the sources of commit b307d71 with these two
+benches added to the crossings configuration, the array from its extraction and every other
+block from its schematic. The model bench takes its parameters from its own block runs at each
+corner and searches its own trim. The testmode bench starts every run with vhv ramped up after
+the release of rst_n, and its first arming falls on the first live period after blank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim
+     - Model against transistors (% of T)
+     - Model DNL (LSB)
+     - Count error
+   * - ff_hot_low
+     - 19
+     - 0.30
+     - 0.59
+     - 0.33
+   * - sf_cold
+     - 19
+     - 0.29
+     - 0.49
+     - 0.57
+   * - fs_cold
+     - 19
+     - 0.28
+     - 0.48
+     - 0.44
+   * - sf_hot
+     - 18
+     - 0.14
+     - 0.48
+     - 0.58
+   * - fs_hot
+     - 18
+     - 0.24
+     - 0.47
+     - 0.71
+   * - ss_cold_rc_low
+     - 20
+     - 0.55
+     - 0.57
+     - 0.83
+   * - ff_hot_rc_high
+     - 17
+     - 0.12
+     - 0.41
+     - 0.80
+
+The limits are 1% of the period for the agreement, 1 LSB for the DNL and 2 counts for the count.
+Every row is met. The agreement is widest at ss_cold_rc_low, which also has the longest replica
+lag of the seven (3.5 ns against 1.6 to 2.5 ns), a link that these runs do not show to be the cause.
+
 Power-up of the ramp source
 ---------------------------
 
