@@ -81,4 +81,7 @@ edges fell between two samples, as the counts show. The parity counter then sent
 the window after the code 0 arming and read 0 against 497.1 ns at code 511. The new counter read 0
 and 100 counts in the same two armings, so the bench now takes both short cases at ss_cold.
 
-Neither counter was run at ss_hot after this change, and the parity counter was not run at ff_hot.
+The new counter was later run in CI run C12 (commit e4db05e), which gave 0.716, 0.715, 0.698
+and 0.901 at tt, ss_cold, ss_hot and ff_hot. It was also run at the seven crossing corners, where
+it gave 0.33 to 0.83 (doc/crossings.rst). The parity counter was not run at ss_hot, at ff_hot or
+at the crossings.
