@@ -4,9 +4,17 @@ RTL := rtl/tauheat_ctrl.sv rtl/tauheat_count.sv
 COSIM := benches/cosim/tauheat_logic.sv
 CONFIG := signoff/tauheat.toml
 
-.PHONY: all rtl tables main test signoff pending blocks clean crossings
+.PHONY: all deps rtl tables main test signoff pending blocks clean crossings
 
 all: rtl
+
+# tools on PATH and the Python packages of requirements.txt
+TOOLS := ngspice iverilog signoff
+deps:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # logic for ngspice's d_cosim
 rtl: build/rtl/tauheat_logic.vvp
@@ -28,13 +36,13 @@ build/gds/cap_array.gds: scripts/draw_cap_array.py
 	$(PYTHON) scripts/draw_cap_array.py --out $@
 
 # the whole circuit at the typical corner
-main: rtl layout
+main: deps rtl layout
 	signoff sim $(CONFIG) whole --corner tt
 
-test: rtl
+test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: deps rtl layout
 	signoff run $(CONFIG)
 
 pending:
