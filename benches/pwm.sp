@@ -105,4 +105,26 @@ echo "end_step_max_lsb = $&end_step_max_lsb"
 echo "first_pulse_lsb = $&first_pulse_lsb"
 .endc
 
+* heater node of the periods at codes 0, 256 and 511, for the datasheet
+* Each window runs 40 ns past the next edge, because an upper-half pulse ends after the next onset.
+.control
+set bench_plot = $curplot
+foreach code 0 256 511
+  let wave_edge = 22 * ($code eq 0) + 11 * ($code eq 256) + 17 * ($code eq 511)
+  let wave_start = first_edge + (wave_edge - 1) * period
+  let lin-tstart = wave_start
+  let lin-tstop = wave_start + period + 40n
+  let lin-tstep = 0.1n
+  linearize v(heat)
+  let ns_from_edge = 1e9 * (time - time[0])
+  setscale ns_from_edge
+  set wr_singlescale
+  set wr_vecnames
+  wrdata heat_code_{$code}.txt v(heat)
+  unset wr_singlescale
+  unset wr_vecnames
+  setplot $bench_plot
+end
+.endc
+
 .end
