@@ -27,6 +27,11 @@ layout: build/gds/cap_array.gds
 build/gds/cap_array.gds: scripts/draw_cap_array.py
 	$(PYTHON) scripts/draw_cap_array.py --out $@
 
+# datasheet plots from the last sign-off run
+.PHONY: plots
+plots: layout
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/tauheat --out doc/plots
+
 # the whole circuit at the typical corner
 main: rtl layout
 	signoff sim $(CONFIG) whole --corner tt

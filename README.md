@@ -75,7 +75,7 @@ to a later one at the same code and trim.
 The drawn array signs off alone in signoff/cap_array.toml (SIGNOFF PASS in run C12): DRC, LVS,
 its extraction, the carry step from 127 to 128 and the worst measured one-code step, and a
 planted layout fault that LVS and the step row both catch. Its layout is in
-doc/cap_array_layout.png. The planted circuit fault (comparator inputs swapped) is caught by the
+doc/plots/cap_array_layout.png. The planted circuit fault (comparator inputs swapped) is caught by the
 whole bench at tt (50.09% duty error in C12). A second one, the enables of array bits 5 and 6
 swapped in the core, moves the model's agreement to 6.33 to 6.40% at the four corners in C12
 (doc/notes/model.md), and the planted logic fault (the count shifted out LSB first) gives 19
