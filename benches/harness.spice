@@ -7,7 +7,14 @@
 * store their offsets at its threshold through period 5, and edge 6 is the first live one.
 .param period=500n first_edge={200n - 3 * period}
 .param search_first=6 search_periods=5
-.param t_release=2 t_reassert=1 gap=0 gap_edge=30 t_logic=1.5n
+.param t_release=2 t_reassert=1 gap=0 gap_edge=30
+
+* logic output delay
+* The routed clk-to-output delays of the logic, from the flow. Every bench takes the maximum, and
+* whole_min reruns the whole sequence at the minimum.
+.include $ROOT/benches/logic_delays.spice
+.param t_logic={t_logic_max}
+
 .param trim=16 code_all=0
 .param search_code=255
 .param test_mode=0
