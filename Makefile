@@ -1,10 +1,10 @@
 # tauheat build and checks
 PYTHON ?= python3
-RTL := rtl/tauheat_ctrl.sv rtl/tauheat_count.sv
+RTL := rtl/tauheat_digital.sv rtl/tauheat_ctrl.sv rtl/tauheat_count.sv
 COSIM := benches/cosim/tauheat_logic.sv
 CONFIG := signoff/tauheat.toml
 
-.PHONY: all rtl tables main test signoff pending blocks clean crossings
+.PHONY: all rtl tables main test signoff pending blocks clean crossings flow logic-delays
 
 all: rtl
 
@@ -14,6 +14,14 @@ rtl: build/rtl/tauheat_logic.vvp
 build/rtl/tauheat_logic.vvp: $(COSIM) $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(COSIM) $(RTL)
+
+# the logic through ORFS, in build/flow
+flow:
+	$(PYTHON) scripts/flow.py
+
+# routed delays for the transistor benches
+logic-delays:
+	$(PYTHON) scripts/flow.py --write-delays
 
 # sizing tables at tt
 tables:
