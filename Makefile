@@ -9,7 +9,7 @@ CONFIG := signoff/tauheat.toml
 all: rtl
 
 # tools on PATH and the Python packages of requirements.txt
-TOOLS := ngspice iverilog signoff
+TOOLS := ngspice iverilog openroad yosys signoff
 deps:
 	@for tool in $(TOOLS); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
