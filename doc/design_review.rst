@@ -264,3 +264,16 @@ run that each row names, at tt unless a row says otherwise.
        against 2 failures (100 and 0 counts) with the earlier counter; testmode bench with vhv
        ramped after the release (schematic with the extracted array): count error 0.716 at tt,
        0.715 at ss_cold and 0.901 at ff_hot, against 255 at ss_cold with the earlier counter
+   * - D15
+     - After a loss of vdd long enough for the comparators' stored offsets to leak away (16.4 ms
+       at ff_hot), nothing read the pulses once vdd returned. The supply bench lost vdd for
+       500 ns only, and rst_n followed vdd, so the logic left reset as soon as vdd was back.
+     - serious
+     - rst_n must follow vdd down and stay low while vdd is below its range and for 1 us after
+       it is back in range. The supply bench loses vdd for 40 ms with the clock stopped, keeps
+       rst_n low until 1 us after vdd is back, and holds the first four live periods at code 255
+       to later ones (row vdd_back_pulses). No circuit change was needed
+       (doc/notes/vdd-long-loss.md).
+     - supply bench at ss_cold and ff_hot on commit 9d2fd0d (schematic with the extracted
+       array): 0.041 and 0.015 LSB, with 43.8% and 0% of the stored hold voltage left at the
+       end of the loss; hold_leak block bench: 16.4 ms at ff_hot, 5.6 s at tt, 143 s at ss_cold
