@@ -8,7 +8,12 @@
 * the fastest fall that the vdd monitor holds at every crossing corner of the output stage's own
 * supply testbench, which also runs falls of 200 ns and 1 us.
 * The current does not depend on the trim, so the bench runs at mid trim with no search.
-.param period=500n first_edge=50n ramp=500n fall=50n t_logic=1.5n
+.param period=500n first_edge=50n ramp=500n fall=50n
+
+* logic output delay, the routed maximum from the flow
+.include $ROOT/benches/logic_delays.spice
+.param t_logic={t_logic_max}
+
 * Reset is held 1 us after vdd is up, the hold that ramp_source needs to settle. The logic then
 * takes two edges to leave reset and blanks three periods (8 to 10), and vdd is lost 150 ns into
 * the fourth live period.
