@@ -47,17 +47,21 @@
 * eight million steps. Sources in quadrature on spare capacitors bound the step through their
 * truncation error instead, and the largest step is 100 us. The slow pair holds the step between
 * 2.3 and 4.5 ns, as the 5 ns limit did before the long loss, and is off from 1 us after the fall
-* until vdd returns. The fast pair holds it below 1.1 ns through the live periods after the loss.
-* With the slow pair alone there, led once set with no onset edge at ff_hot, with a node inside the
-* flip-flop at 2.3 V, and that period came out as an inverted pulse.
+* until vdd returns. The fast pair holds it below 1.1 ns through the live periods, those after
+* power-up up to the loss and those after the loss. With the slow pair alone there, led set with
+* no onset edge at ff_hot, with a node inside the flip-flop at 2.3 V, and that period came out as
+* an inverted pulse. This happened after the loss, and after power-up once the logic delay grew
+* from 1.5 to 1.87 ns.
 .param slow_off={vdd_down + fall + 1u} slow_on={vdd_back - 200n}
+.param fast_up={first_edge + 9.8 * period}
 .param fast_on={live_end - (live_periods + 0.2) * period} fast_off={reset_again + 100n}
 Vslow slow 0 pwl(0 1 {slow_off} 1 {slow_off + 100n} 0 {slow_on} 0 {slow_on + 100n} 1)
 Bslow_sin slow_sin 0 v = v(slow) * sin(6.283185307 * time / 100e-9)
 Cslow_sin slow_sin 0 1p
 Bslow_cos slow_cos 0 v = v(slow) * cos(6.283185307 * time / 100e-9)
 Cslow_cos slow_cos 0 1p
-Vfast fast 0 pwl(0 0 {fast_on} 0 {fast_on + 10n} 1 {fast_off} 1 {fast_off + 10n} 0)
+Vfast fast 0 pwl(0 0 {fast_up} 0 {fast_up + 10n} 1 {slow_off} 1 {slow_off + 10n} 0 {fast_on} 0
++ {fast_on + 10n} 1 {fast_off} 1 {fast_off + 10n} 0)
 Bfast_sin fast_sin 0 v = v(fast) * sin(6.283185307 * time / 25e-9)
 Cfast_sin fast_sin 0 1p
 Bfast_cos fast_cos 0 v = v(fast) * cos(6.283185307 * time / 25e-9)
