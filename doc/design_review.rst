@@ -274,6 +274,7 @@ run that each row names, at tt unless a row says otherwise.
        rst_n low until 1 us after vdd is back, and holds the first four live periods at code 255
        to later ones (row vdd_back_pulses). No circuit change was needed
        (doc/notes/vdd-long-loss.md).
-     - supply bench at ss_cold and ff_hot on commit 9d2fd0d (schematic with the extracted
-       array): 0.041 and 0.015 LSB, with 43.8% and 0% of the stored hold voltage left at the
-       end of the loss; hold_leak block bench: 16.4 ms at ff_hot, 5.6 s at tt, 143 s at ss_cold
+     - supply bench at ss_cold and ff_hot on commit c5d326c (schematic with the extracted
+       array, routed logic delay): 0.026 and 0.024 LSB, with 43.8% and 0% of the stored hold
+       voltage left at the end of the loss; hold_leak block bench: 16.4 ms at ff_hot, 5.6 s at
+       tt, 143 s at ss_cold

@@ -103,6 +103,25 @@ old 5 ns limit did, and a 25 ns pair holds it below 1.1 ns through the live peri
 loss. With the 25 ns pair over the whole run, the live periods at ff_hot read 52.01 to 52.02%
 and vdd_back_lsb 0.064, against 0.015 with the pair on the live periods only.
 
+## With the routed logic delay
+
+The benches now take the logic's routed maximum output delay, 1.87 ns, in place of the fixed
+1.5 ns (benches/logic_delays.spice). With that delay alone, the supply bench at ff_hot lost one
+period after power-up (row powerup_pulses): in the first live period before the loss, led set
+13 ns after the edge with no onset edge, the same flip of the latch as above under the 100 ns
+pair's steps, so that period ran as a lower-half pulse and the next had no turn-off at its onset.
+The 25 ns pair now also runs from just before the first live edge after power-up until 1 us after
+vdd falls, and the period came out right again:
+
+| corner | hold left at the end of the loss | duty of live periods 1 to 6 (%) | vdd_back_lsb |
+| --- | --- | --- | --- |
+| ss_cold | 43.8% | 51.018, 51.020, 51.025, 51.017, 51.023, 51.018 | 0.026 |
+| ff_hot | 0.0% | 52.015, 52.018, 52.018, 52.014, 52.020, 52.017 | 0.024 |
+
+`signoff sim signoff/tauheat.toml supply --corner ss_cold,ff_hot -j 2` on commit c5d326c,
+schematic with the extracted array, every supply row met (powerup_lost_periods 0 at both). It
+took 614 s of user time for the two corners together.
+
 ## Run time
 
 User CPU time of `signoff sim signoff/tauheat.toml supply` at one corner, two runs side by side:
