@@ -114,10 +114,14 @@ run that each row names, at tt unless a row says otherwise.
    * - S1
      - The settle pulse could discharge the capacitor that is about to serve if phase moves late.
      - serious
-     - settle rises about 3.5 ns after the clock, after the 1.5 ns output delay of the logic
-       in the benches, and period_ref takes its current select at the fall of settle. Routed
-       minimum and maximum logic delays are not used yet.
-     - whole bench; routed delays not built yet (pending)
+     - settle rises 2.5 ns after the clock at ff_hot and 3.0 to 3.4 ns at the other corners
+       (model bench), and period_ref takes its current select at the fall of settle. The flow
+       holds the logic's outputs to 2.0 ns after clk at its slow corner, clock tree included
+       (doc/notes/logic-flow.md), and every transistor bench runs the logic at the routed
+       maximum delay.
+     - flow bench: outputs 0.478 to 1.864 ns after clk, setup slack 0.136 ns; whole bench at
+       1.87 ns and whole_min at 0.47 ns: duty error 1.04% for both (preview sign-off run of
+       commit 2e62bec); pwm at 1.87 ns at every corner
    * - S2
      - Both references held discharged during blank leave no threshold when blank ends.
      - serious
