@@ -1,4 +1,4 @@
-// The tauheat macro in the model: the logic as it is, around the real-number analog blocks.
+// The tauheat macro in the model: the logic's top as it is, around the real-number analog blocks.
 
 `timescale 1ns / 1ps
 
@@ -19,14 +19,19 @@ module tauheat_model #(
     logic [7:0] cap_en;
     logic       invert, blank, phase;
 
-    tauheat_ctrl ctrl (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .code   (code),
-        .cap_en (cap_en),
-        .invert (invert),
-        .blank  (blank),
-        .phase  (phase)
+    tauheat_digital digital (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .code       (code),
+        .tclk       (tclk),
+        .test_en    (test_en),
+        .heat_on    (heat_on),
+        .cap_en     (cap_en),
+        .invert     (invert),
+        .blank      (blank),
+        .phase      (phase),
+        .test_sdo   (test_sdo),
+        .test_valid (test_valid)
     );
 
     tauheat_analog #(.PARAMS(PARAMS)) analog (
@@ -37,15 +42,6 @@ module tauheat_model #(
         .blank   (blank),
         .trim    (trim),
         .heat_on (heat_on)
-    );
-
-    tauheat_count counter (
-        .tclk       (tclk),
-        .rst_n      (rst_n),
-        .test_en    (test_en),
-        .heat_on    (heat_on),
-        .test_sdo   (test_sdo),
-        .test_valid (test_valid)
     );
 
 endmodule

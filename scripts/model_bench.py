@@ -392,7 +392,8 @@ def source_deck():
 def run_model(directory, params_path, trim):
     bench = ROOT / "benches" / "model" / "model_codes.sv"
     sources = [bench, ROOT / "model" / "tauheat_model.sv", ROOT / "model" / "tauheat_analog.sv",
-               ROOT / "rtl" / "tauheat_ctrl.sv", ROOT / "rtl" / "tauheat_count.sv"]
+               ROOT / "rtl" / "tauheat_digital.sv", ROOT / "rtl" / "tauheat_ctrl.sv",
+               ROOT / "rtl" / "tauheat_count.sv"]
     for source in sources:
         if not source.is_file():
             raise BenchError(f"missing {source}")

@@ -14,8 +14,8 @@ import model_bench as bench  # noqa: E402
 
 PERIOD = 500.0
 SOURCES = [ROOT / "benches" / "model" / "model_codes.sv", ROOT / "model" / "tauheat_model.sv",
-           ROOT / "model" / "tauheat_analog.sv", ROOT / "rtl" / "tauheat_ctrl.sv",
-           ROOT / "rtl" / "tauheat_count.sv"]
+           ROOT / "model" / "tauheat_analog.sv", ROOT / "rtl" / "tauheat_digital.sv",
+           ROOT / "rtl" / "tauheat_ctrl.sv", ROOT / "rtl" / "tauheat_count.sv"]
 
 
 def read_params(path):

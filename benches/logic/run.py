@@ -8,8 +8,8 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-SOURCES = ["rtl/tauheat_ctrl.sv", "rtl/tauheat_count.sv", "model/tauheat_analog.sv",
-           "model/tauheat_model.sv"]
+SOURCES = ["rtl/tauheat_digital.sv", "rtl/tauheat_ctrl.sv", "rtl/tauheat_count.sv",
+           "model/tauheat_analog.sv", "model/tauheat_model.sv"]
 
 # testbench, and the results it must print with the figure each one gives
 BENCHES = [

@@ -93,8 +93,8 @@ module tauheat_logic_tb;
     logic vhv_off = 1'b0;
 
     always @(vhv_off) begin
-        if (vhv_off) force dut.counter.heat_on = 1'b1;
-        else         release dut.counter.heat_on;
+        if (vhv_off) force dut.digital.counter.heat_on = 1'b1;
+        else         release dut.digital.counter.heat_on;
     end
 
     // reset and blank
@@ -284,10 +284,10 @@ module tauheat_logic_tb;
         #(PERIOD / 5);
         rst_n = 1'b1;
         #1000;
-        check(dut.counter.heat_on === 1'b1, "heat_on not high while vhv is off");
+        check(dut.digital.counter.heat_on === 1'b1, "heat_on not high while vhv is off");
         vhv_off = 1'b0;
         #1;
-        check(dut.counter.heat_on === 1'b0, "heat_on still high after vhv came up in blank");
+        check(dut.digital.counter.heat_on === 1'b0, "heat_on still high after vhv came up in blank");
         repeat (6) @(posedge clk);
         foreach (vdd_first_codes[i]) measure(vdd_first_codes[i], "vdd first");
         set_tclk_phase(1'b1);
