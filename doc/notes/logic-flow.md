@@ -2,7 +2,8 @@
 
 The logic of tauheat is one top, `tauheat_digital` (rtl/tauheat_digital.sv), which holds the
 period control (`tauheat_ctrl`) and the test counter (`tauheat_count`). The d_cosim wrapper of the
-benches instantiates this top, so the transistor benches and the layout see the same logic.
+benches and the real-number model (model/tauheat_model.sv) instantiate this top, so the
+transistor benches, the logic bench and the layout see the same logic.
 We take it through ORFS on sky130hd with flow/config.mk and flow/tauheat_digital.sdc, and the flow
 bench (`python3 scripts/flow.py`, or `make flow` by hand into build/flow) runs the flow from an
 empty folder and times the routed layout.
