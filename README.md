@@ -123,7 +123,9 @@ or not built is in signoff/pending, which CI prints.
 CI wall time: 1755 s for `.ci/run` in C14, which ended SIGNOFF PASS for both configurations.
 The planted faults took 378 s of it: 50.09% duty error for the swapped comparator inputs, a
 model agreement of 6.32 to 6.41% for the swapped array bits and 19 failed logic checks for the
-count shifted out LSB first. Wall time of single runs in C14, with up to eight runs
+count shifted out LSB first. Run C15, the same on a clean clone of commit 243041f (which changes
+only the documents and plots after C14), gave the same verdicts and every figure of
+spec/values.csv unchanged in 1694 s. Wall time of single runs in C14, with up to eight runs
 sharing the 8 cores:
 
 | bench | runs | wall time of one run |
