@@ -13,8 +13,27 @@ from conftest import CASES, ROOT
 sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet_plots as plots  # noqa: E402
 
-RUN = CASES / "plots" / "run"
-SPEC = RUN / "spec"
+# The case keeps each log of the run folder as NAME.txt, and the folder is laid out afresh for the
+# tests with the names that a sign-off run gives.
+LOGS = ("run", "model", "command")
+
+
+def lay_out(target):
+    shutil.copytree(CASES / "plots" / "run", target)
+    for path in target.rglob("*.txt"):
+        if path.stem in LOGS:
+            path.rename(path.with_suffix(".log"))
+    return target
+
+
+@pytest.fixture(scope="session")
+def run(tmp_path_factory):
+    return lay_out(tmp_path_factory.mktemp("case") / "run")
+
+
+@pytest.fixture(scope="session")
+def spec(run):
+    return run / "spec"
 
 
 # The case holds a four-code model and three mismatch samples.
@@ -26,9 +45,7 @@ def small_run(monkeypatch):
 
 @pytest.fixture
 def run_copy(tmp_path):
-    copy = tmp_path / "run"
-    shutil.copytree(RUN, copy)
-    return copy
+    return lay_out(tmp_path / "run")
 
 
 @pytest.fixture
@@ -49,9 +66,9 @@ def make(run, out, gds, *extra):
 
 # parsers
 
-def test_model_duty_reads_the_one_sweep():
-    assert plots.model_duty(SPEC / "model" / "tt" / "model.log") == [1.0, 26.0, 50.0, 76.0]
-    assert plots.model_duty(SPEC / "model" / "ss_cold" / "model.log")[0] == 0.5
+def test_model_duty_reads_the_one_sweep(spec):
+    assert plots.model_duty(spec / "model" / "tt" / "model.log") == [1.0, 26.0, 50.0, 76.0]
+    assert plots.model_duty(spec / "model" / "ss_cold" / "model.log")[0] == 0.5
 
 
 def test_dnl_in_lsb():
@@ -59,21 +76,21 @@ def test_dnl_in_lsb():
     assert dnl == pytest.approx([0.0, -0.04, 0.04])
 
 
-def test_trim_code_is_the_last_printed():
-    assert plots.trim_code(SPEC / "pwm" / "tt" / "run.log") == 18
-    assert plots.trim_code(SPEC / "model" / "ff_hot" / "command.log") == 19
-    assert plots.trim_code(SPEC / "mismatch" / "tt_sample_2" / "run.log") == 18
+def test_trim_code_is_the_last_printed(spec):
+    assert plots.trim_code(spec / "pwm" / "tt" / "run.log") == 18
+    assert plots.trim_code(spec / "model" / "ff_hot" / "command.log") == 19
+    assert plots.trim_code(spec / "mismatch" / "tt_sample_2" / "run.log") == 18
 
 
-def test_waveform_and_netlist():
-    times, volts = plots.waveform(SPEC / "pwm" / "tt" / "heat_code_0.txt")
+def test_waveform_and_netlist(spec):
+    times, volts = plots.waveform(spec / "pwm" / "tt" / "heat_code_0.txt")
     assert (times[0], times[-1], len(times)) == (0.0, 540.0, 28)
     assert [volt for volt in volts if volt < 1] == [0.04]
-    assert plots.netlist_kind(SPEC / "pwm" / "tt" / "cells.spice") == ("cap_array",)
+    assert plots.netlist_kind(spec / "pwm" / "tt" / "cells.spice") == ("cap_array",)
 
 
-def test_gather_reads_every_corner_and_sample():
-    data = plots.gather(RUN, SPEC / "pwm" / "tt")
+def test_gather_reads_every_corner_and_sample(run, spec):
+    data = plots.gather(run, spec / "pwm" / "tt")
     assert data["corner_trims"] == {"tt": 18, "ss_cold": 17, "ss_hot": 17, "ff_hot": 19}
     assert data["model_trims"] == data["corner_trims"]
     assert data["sample_trims"] == [17, 18, 19]
@@ -82,9 +99,9 @@ def test_gather_reads_every_corner_and_sample():
 
 # plots
 
-def test_plots_are_written_with_their_source(tmp_path, gds):
+def test_plots_are_written_with_their_source(run, tmp_path, gds):
     out = tmp_path / "plots"
-    make(RUN, out, gds)
+    make(run, out, gds)
     names = sorted(path.name for path in out.iterdir())
     assert names == ["cap_array_layout.png", "heater_waveform.png", "model_dnl.png", "model_duty.png",
                      "trim_codes.png"]
@@ -145,7 +162,7 @@ def test_the_command_says_what_is_missing(tmp_path):
     assert "Error: datasheet_plots:" in result.stderr and "no spec folder" in result.stderr
 
 
-def test_a_missing_layout_fails_before_any_plot(tmp_path):
+def test_a_missing_layout_fails_before_any_plot(run, tmp_path):
     with pytest.raises(plots.PlotError, match="make layout"):
-        make(RUN, tmp_path / "plots", tmp_path / "none.gds")
+        make(run, tmp_path / "plots", tmp_path / "none.gds")
     assert not (tmp_path / "plots").exists()

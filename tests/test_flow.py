@@ -101,33 +101,33 @@ def test_garbled_limit_line_fails(old, new):
 # routing and antennas
 
 def test_clean_route():
-    assert flow.route_violations(case("route_clean.log"), "", "route") == 0
+    assert flow.route_violations(case("route_clean.txt"), "", "route") == 0
 
 
 def test_route_with_shorts():
-    log = case("route_short.log")
+    log = case("route_short.txt")
     assert flow.route_violations(log, case("route_short_drc.rpt"), "route") == 2
 
 
 def test_route_count_must_match_report():
     with pytest.raises(flow.FlowError, match="DRC report lists 0"):
-        flow.route_violations(case("route_short.log"), "", "route")
+        flow.route_violations(case("route_short.txt"), "", "route")
 
 
 def test_route_without_count_fails():
-    log = case("route_clean.log").replace("[INFO DRT-0199]", "[INFO DRT-0267]")
+    log = case("route_clean.txt").replace("[INFO DRT-0199]", "[INFO DRT-0267]")
     with pytest.raises(flow.FlowError, match="no violation count"):
         flow.route_violations(log, "", "route")
 
 
 def test_antenna_violations():
-    assert flow.antenna_violations(case("report.log"), "antennas") == 0
-    text = case("report.log").replace("Found 0 net violations", "Found 3 net violations")
+    assert flow.antenna_violations(case("report.txt"), "antennas") == 0
+    text = case("report.txt").replace("Found 0 net violations", "Found 3 net violations")
     assert flow.antenna_violations(text, "antennas") == 3
 
 
 def test_missing_antenna_count_fails():
-    text = case("report.log").replace("[INFO ANT-0002]", "[INFO ANT-0000]")
+    text = case("report.txt").replace("[INFO ANT-0002]", "[INFO ANT-0000]")
     with pytest.raises(flow.FlowError, match="antenna"):
         flow.antenna_violations(text, "antennas")
 
@@ -158,9 +158,9 @@ def work_folder(tmp_path):
     figures = tmp_path / "figures"
     for folder in (logs, reports, figures):
         folder.mkdir(parents=True)
-    shutil.copy(FLOW_CASES / "route_clean.log", logs / "5_2_route.log")
+    shutil.copy(FLOW_CASES / "route_clean.txt", logs / "5_2_route.log")
     (reports / "5_route_drc.rpt").write_text("")
-    shutil.copy(FLOW_CASES / "report.log", tmp_path / "report.log")
+    shutil.copy(FLOW_CASES / "report.txt", tmp_path / "report.log")
     for name in ("setup", "hold", "arrival_max", "arrival_min", "cells"):
         shutil.copy(FLOW_CASES / f"{name}.rpt", figures / f"{name}.rpt")
     for corner in ("slow", "fast"):
