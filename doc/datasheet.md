@@ -124,8 +124,8 @@ between the onset and the crossing is what the code and the trim set.
 | --- | --- | --- | --- | --- |
 | code setup before the rising clk edge | 20 | | ns | flow constraint |
 | code hold after the rising clk edge | 2 | | ns | flow constraint |
-| clk to cap_en, invert, blank and phase (routed logic) | 0.478 | 1.864 | ns | flow, fast and slow corners, 5% derate |
-| clk to the rise of the settle pulse | 2.5 | 3.4 | ns | model bench, four corners |
+| clk to cap_en, invert, blank and phase (routed logic) | 0.478 | 1.864 | ns | flow bench in C14, routed, fast and slow corners, 5% derate |
+| clk to the rise of the settle pulse | 2.5 | 3.4 | ns | model bench in C14, schematic, four corners |
 | tclk to test_sdo and test_valid | | 3.0 | ns | flow constraint (2.0 ns before the next tclk edge) |
 
 The logic's outputs to the core must arrive before the settle pulse, which discharges the
@@ -144,15 +144,16 @@ discharged at the start of its own integration.
 
 rst_n is asynchronous. While it is low the heater is off, the code register is cleared and both
 reference capacitors are held discharged. Pulling rst_n low during a pulse turns the heater off
-within 10 ns. After rst_n rises, two clock edges release the reset synchroniser and the next three
+within 10 ns (1.83 ns at tt in C14). After rst_n rises, two clock edges release the reset synchroniser and the next three
 periods are blank, because the first threshold is valid only after one whole integration and the
 comparators must then store their offsets at it. The sixth edge after the release starts the
 first live period, and its pulse matches later ones at the same code within 1 LSB.
 
 ## Trim
 
-trim[4:0] sets the ramp current to (0.8 + 0.4 · trim/31) times its nominal value, so the
-crossing delay moves by 1.1 to 1.6% a code. The right code puts the onset-to-crossing width at
+trim[4:0] sets the ramp current to about (0.8 + 0.4 · trim/31) times its nominal value. One code
+moves the current by 0.86 to 1.60% at the crossing corners (source block bench, doc/crossings.rst,
+schematic). The right code puts the onset-to-crossing width at
 code 255 at T/2, which makes the step from 255 to 256 smallest. Every figure of this datasheet is
 taken after that trim. Each bench searches its own code at its corner and mismatch sample,
 starting from mid trim and stepping until two neighbouring codes put the width on either side of
@@ -173,7 +174,8 @@ the transistors' own crossing times, and the testmode bench shows that a count i
 
 The counter measures one heater pulse, the time that the heater node is low, in cycles of tclk.
 
-1. test_en rises. After two tclk cycles of synchroniser the counter is armed.
+1. test_en rises. After its two-flop synchroniser, two to three tclk cycles later, the counter is
+   armed.
 2. The next heater turn-on starts the count, and the turn-off after it stops the count. Edges
    are caught by toggle flip-flops, so a pulse or gap shorter than one cycle is not lost.
 3. The 8-bit count is shifted out on test_sdo, MSB first, one bit each tclk cycle, while
