@@ -229,6 +229,84 @@ The limits are 2% for the duty error and code 0, 98% for code 511, 1% for the st
 period the same bench missed the step at ss_cold_rc_low (10.8%), sf_cold (1.83%) and fs_cold
 (2.96%) (doc/notes/first-live-period.md).
 
+With the routed logic delay
+---------------------------
+
+The runs above used a fixed logic output delay of 1.5 ns. Once the benches took the routed maximum
+of 1.87 ns (benches/logic_delays.spice), the pwm bench ran again at the seven crossings
+(``signoff sim benches/crossings/crossings.toml pwm --corner LIST -j 7`` on commit 82c1f5f,
+schematic with the extracted array). Every row is still met. The largest move is the first pulse
+at ss_cold_rc_low, from 0.239 to 0.280 LSB, and its heater waveforms at codes 0, 256 and 511 are
+clean. The four sign-off corners at 1.87 ns are in run C14 of the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim
+     - Duty error (%)
+     - Code 0 (%)
+     - Code 511 (%)
+     - Step 255 to 256 (%)
+     - End steps (LSB)
+     - First pulse (LSB)
+   * - ff_hot_low
+     - 19
+     - 1.34
+     - 1.20
+     - 98.94
+     - 0.58
+     - 1.00 to 1.12
+     - 0.013
+   * - sf_cold
+     - 19
+     - 0.96
+     - 0.83
+     - 99.32
+     - 0.51
+     - 1.03 to 1.14
+     - 0.037
+   * - fs_cold
+     - 19
+     - 1.00
+     - 0.93
+     - 99.22
+     - 0.58
+     - 1.02 to 1.12
+     - 0.109
+   * - sf_hot
+     - 18
+     - 0.88
+     - 0.83
+     - 99.32
+     - 0.47
+     - 1.01 to 1.09
+     - 0.019
+   * - fs_hot
+     - 18
+     - 1.00
+     - 0.91
+     - 99.22
+     - 0.01
+     - 1.01 to 1.10
+     - 0.000
+   * - ss_cold_rc_low
+     - 20
+     - 1.31
+     - 1.16
+     - 98.97
+     - 0.00
+     - 1.01 to 1.18
+     - 0.280
+   * - ff_hot_rc_high
+     - 17
+     - 0.84
+     - 0.66
+     - 99.51
+     - 0.11
+     - 1.03 to 1.10
+     - 0.045
+
 The model and the test counter at the crossings
 -----------------------------------------------
 

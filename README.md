@@ -96,7 +96,9 @@ logic fault (the count shifted out LSB first) fails 19 checks of the logic bench
 
 The pwm bench, which carries the function rows, was also run once at the seven crossings of the
 specification's ranges, outside CI, and meets every row there (doc/crossings.rst, with the block
-benches at the same corners). Those runs used the earlier fixed logic delay of 1.5 ns.
+benches at the same corners). It ran first with the earlier fixed logic delay of 1.5 ns and
+again with the routed 1.87 ns, on commit 82c1f5f, where the largest move was the first pulse at
+ss_cold_rc_low, from 0.239 to 0.280 LSB.
 
 The logic bench runs the logic in Icarus around the real-number model. It checks the code path
 for every code, blank and phase after reset, and the test counter against the model's pulse
