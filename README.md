@@ -127,7 +127,10 @@ The planted faults took 378 s of it: 50.09% duty error for the swapped comparato
 model agreement of 6.32 to 6.41% for the swapped array bits and 19 failed logic checks for the
 count shifted out LSB first. Run C15, the same on a clean clone of commit 243041f (which changes
 only the documents and plots after C14), gave the same verdicts and every figure of
-spec/values.csv unchanged in 1694 s. Wall time of single runs in C14, with up to eight runs
+spec/values.csv unchanged in 1694 s. Run C16, `git clone . /tmp/clean && cd /tmp/clean && bash .ci/run` with an
+empty HOME on commit 3588b0e (test inputs renamed, documents and the crossing runs), gave the
+same verdicts and figures in 2136 s, with every run 20 to 40% slower than in C14, so the machine
+was slower. It was not beside the shared folder, so the lock was not compared there. Wall time of single runs in C14, with up to eight runs
 sharing the 8 cores:
 
 | bench | runs | wall time of one run |
