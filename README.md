@@ -54,7 +54,7 @@ to a later one at the same code and trim.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | state |
 | --- | --- | --- | --- | --- | --- | --- |
-| whole-circuit duty error (whole bench) | ≤ 2% | 1.04% | | | | met |
+| whole-circuit duty error (whole bench, the two periods after the missing edge left out) | ≤ 2% | 1.04% | | | | met |
 | the same at the minimum logic delay (whole_min, project row) | ≤ 2% | 1.04% | | | | met |
 | duty error at codes 64 to 448 (pwm) | ≤ 2% | 1.03% | 0.99% | 0.91% | 1.20% | met |
 | duty at code 0 (pwm) | ≤ 2% | 0.89% | 0.69% | 0.67% | 1.17% | met |
@@ -76,7 +76,7 @@ to a later one at the same code and trim.
 | heater current while vhv ramps after vdd (supply, project row) | ≤ 10 µA | | 2.30 µA | | 3.01 µA | met |
 | periods lost after power-up (supply, project row) | 0 | | 0 | | 0 | met |
 | first four live periods after a 40 ms loss of vdd (supply, project row) | ≤ 1 LSB | | 0.026 | | 0.024 | met |
-| ramp source start-up after vdd (startup, project row) | ≤ 1 µs | 0.26 µs | 0.20 µs | 0.42 µs | 0.37 µs | met |
+| ramp source start-up after vdd (startup, project row, vdd rising in 0.5 µs, from vdd at 90%) | ≤ 1 µs | 0.26 µs | 0.20 µs | 0.42 µs | 0.37 µs | met |
 | current ratio sigma (matching, 20 samples, project row) | ≤ 2% | 0.60% | | | | met |
 | comparator offset sigma at 0.22 V (matching, project row) | ≤ 2.2 mV | 1.79 mV | | | | met |
 | model against the transistors at codes 64 to 448 (model) | ≤ 1% | 0.20% | 0.20% | 0.18% | 0.21% | met |

@@ -64,7 +64,7 @@ parasitics.
 | parameter | conditions | min | typ | max | unit | source |
 | --- | --- | --- | --- | --- | --- | --- |
 | duty error, codes 64, 192, 320, 448 | against code/512, four corners | 0.91 | 1.03 | 1.20 | % of T | extracted array (pwm) |
-| duty error over a whole sequence | reset, blank, code steps, a missing edge, tt, logic delay 0.47 and 1.87 ns | | 1.04 | | % of T | extracted array (whole, whole_min) |
+| duty error over a whole sequence | reset, blank, code steps, a missing edge with the two periods after it left out of the error, tt, logic delay 0.47 and 1.87 ns | | 1.04 | | % of T | extracted array (whole, whole_min) |
 | duty at code 0 | four corners | 0.67 | 0.89 | 1.17 | % | extracted array (pwm) |
 | duty at code 511 | four corners | 99.00 | 99.26 | 99.45 | % | extracted array (pwm) |
 | step from code 255 to 256 | four corners | 0.04 | 0.12 | 0.65 | % of T | extracted array (pwm) |
@@ -80,7 +80,7 @@ parasitics.
 | heater current while vhv ramps, vdd up, rst_n low | ss_cold and ff_hot | 2.30 | | 3.01 | µA | extracted array (supply) |
 | vdd at which the heater turns off after a loss | ss_cold and ff_hot | 1.06 | | 1.24 | V | extracted array (supply) |
 | first four live periods after a 40 ms loss of vdd | code 255, ss_cold and ff_hot | 0.024 | | 0.026 | LSB | extracted array (supply) |
-| bias start-up after vdd | four corners | 0.20 | 0.26 | 0.42 | µs | schematic (startup) |
+| bias start-up after vdd | vdd rising in 0.5 µs, from vdd at 90%, four corners | 0.20 | 0.26 | 0.42 | µs | schematic (startup) |
 | current ratio sigma, I_ramp/(8 I_ref) | 20 mismatch samples, tt | | 0.60 | | % | schematic (matching) |
 | comparator offset sigma after storage | threshold 0.22 and 0.4 V, 20 samples, tt | | 1.79, 1.80 | | mV | schematic (matching) |
 | model against the transistors | codes 64, 192, 320, 448, four corners | 0.18 | 0.20 | 0.21 | % of T | model and extracted array (model) |
@@ -135,10 +135,12 @@ earliest of the four corners. The transistor benches run the co-simulated logic 
 maximum delay rounded up to 1.87 ns, and the whole sequence also runs at the minimum rounded
 down to 0.47 ns.
 
-A missing clock edge makes one period twice as long. The period after it has no onset and the one
-after that sees a threshold integrated over two periods, and from the next one on the duty is
-right again (whole bench). A stopped clock leaves no reference capacitor charged, because each is
-discharged at the start of its own integration.
+A missing clock edge makes one period twice as long, and the next period sees a threshold
+integrated over two periods, which puts its crossing late. Near code 255 the crossing does not come
+within that period, so the heater stays on until the next settle pulse, and the period after it has
+no pulse. The duty is right again from the third period after the missing edge. A stopped clock
+leaves no reference capacitor charged, because each is discharged at the start of its own
+integration.
 
 ## Reset
 
@@ -169,6 +171,10 @@ fraction of a cycle between armings and takes the mean count, which resolves a f
 trim step. This procedure has not been simulated as one run. The benches run the same search on
 the transistors' own crossing times, and the testmode bench shows that a count is within
 0.90 cycles of the width at every corner.
+
+The step from 255 to 256 stays within 1% of T with the trim found at the operating temperature and
+supply. A trim found once, for example at 27 °C in production, and held over the temperature and
+supply ranges can put that step above 1%.
 
 ## Test mode
 
