@@ -21,8 +21,9 @@ run that each row names, at tt unless a row says otherwise.
      - Each reference capacitor is discharged by the settle pulse at the start of its own
        integration, after it has left the mux, and the ramp is reset at every edge.
      - whole bench in run C5, with the reset held 10 periods and edge 28 missing. The first
-       period after blank reads 20.56% at code 100, and the duty error is 1.04% with the two
-       periods after the missing edge left out. Code 255 after the gap is not run.
+       period after blank reads 20.56% at code 100, and the duty error is 1.04% with the second
+       half of the doubled period and the period after it left out. Code 255 after the gap is
+       not run.
    * - R2
      - Without vdd the level shifter keeps its last state and the heater stays on.
      - serious

@@ -54,7 +54,7 @@ to a later one at the same code and trim.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | state |
 | --- | --- | --- | --- | --- | --- | --- |
-| whole-circuit duty error (whole bench, the two periods after the missing edge left out) | ≤ 2% | 1.04% | | | | met |
+| whole-circuit duty error (whole bench, the second half of the period doubled by the missing edge and the period after it left out) | ≤ 2% | 1.04% | | | | met |
 | the same at the minimum logic delay (whole_min, project row) | ≤ 2% | 1.04% | | | | met |
 | duty error at codes 64 to 448 (pwm) | ≤ 2% | 1.03% | 0.99% | 0.91% | 1.20% | met |
 | duty at code 0 (pwm) | ≤ 2% | 0.89% | 0.69% | 0.67% | 1.17% | met |

@@ -64,7 +64,7 @@ parasitics.
 | parameter | conditions | min | typ | max | unit | source |
 | --- | --- | --- | --- | --- | --- | --- |
 | duty error, codes 64, 192, 320, 448 | against code/512, four corners | 0.91 | 1.03 | 1.20 | % of T | extracted array (pwm) |
-| duty error over a whole sequence | reset, blank, code steps, a missing edge with the two periods after it left out of the error, tt, logic delay 0.47 and 1.87 ns | | 1.04 | | % of T | extracted array (whole, whole_min) |
+| duty error over a whole sequence | reset, blank, code steps, a missing edge with the second half of the doubled period and the period after it left out of the error, tt, logic delay 0.47 and 1.87 ns | | 1.04 | | % of T | extracted array (whole, whole_min) |
 | duty at code 0 | four corners | 0.67 | 0.89 | 1.17 | % | extracted array (pwm) |
 | duty at code 511 | four corners | 99.00 | 99.26 | 99.45 | % | extracted array (pwm) |
 | step from code 255 to 256 | four corners | 0.04 | 0.12 | 0.65 | % of T | extracted array (pwm) |
